@@ -1,0 +1,1 @@
+"""anistringdac design scripts: device tables, measurements and the behavioural model."""
