@@ -48,22 +48,49 @@ def _checked(x, y, what):
 
 
 # ENDPOINT INL
-def endpoint_inl(codes, volts, first=8, last=247):
-    """INL in LSB of each code against the line through the first and last code; LSB is that line's step."""
-    codes, volts = _checked(codes, volts, "inl")
+def endpoint_errors(codes, volts, what="endpoint"):
+    """Error in LSB of each code against the line through the lowest and highest code; LSB is that line's step."""
+    codes, volts = _checked(codes, volts, what)
     if not np.allclose(codes, np.round(codes)):
-        raise BadInput("inl: codes must be whole numbers")
+        raise BadInput(f"{what}: codes must be whole numbers")
+    lsb = (volts[-1] - volts[0]) / (codes[-1] - codes[0])
+    if lsb <= 0:
+        raise BadInput(f"{what}: the output does not rise from the first code to the last")
+    return codes, (volts - volts[0] - (codes - codes[0]) * lsb) / lsb, lsb
+
+
+def endpoint_inl(codes, volts, first=8, last=247):
+    """Endpoint INL over every code from first to last."""
+    codes, volts = _checked(codes, volts, "inl")
     span = (codes >= first) & (codes <= last)
     codes, volts = codes[span], volts[span]
     if codes.size == 0 or codes[0] != first or codes[-1] != last:
         raise BadInput(f"inl: codes {first} and {last} must both be present")
     if codes.size != last - first + 1:
         raise BadInput(f"inl: {last - first + 1 - codes.size} codes between {first} and {last} are missing")
-    lsb = (volts[-1] - volts[0]) / (last - first)
-    if lsb <= 0:
-        raise BadInput("inl: the output does not rise from the first code to the last")
-    ideal = volts[0] + (codes - first) * lsb
-    return codes, (volts - ideal) / lsb, lsb
+    return endpoint_errors(codes, volts, "inl")
+
+
+# SETTLING
+def entry_time(times, volts, final, band, until=None):
+    """When the signal last entered the band final +- band, up to the time until.
+
+    Returns None when it is outside the band at until, so it never settled there."""
+    times, volts = _checked(times, volts, "settling")
+    if band <= 0 or not math.isfinite(final):
+        raise BadInput("settling: the band must be positive and the final value finite")
+    keep = times <= (times[-1] if until is None else until)
+    if keep.sum() < 2:
+        raise BadInput("settling: fewer than two points before the end of the window")
+    times, error = times[keep], np.abs(volts[keep] - final) - band
+    if error[-1] > 0:
+        return None
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        return float(times[0])
+    index = outside[-1]
+    share = error[index] / (error[index] - error[index + 1])
+    return float(times[index] + share * (times[index + 1] - times[index]))
 
 
 def worst(values):

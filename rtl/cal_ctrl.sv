@@ -1,5 +1,5 @@
 // Start-up sequencer and successive-approximation offset trim of the output buffer.
-`timescale 1ns / 1ps
+`timescale 1us / 1us
 
 module cal_ctrl #(
     parameter int WAIT_CYCLES  = 8,  // bias and reference settling

@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 import tempfile
@@ -159,3 +160,55 @@ class CommandLine(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class EndpointErrors(unittest.TestCase):
+    def test_sparse_codes(self):
+        codes = np.array([8, 64, 128, 192, 247])
+        volts = ramp(codes)
+        volts[2] += 0.3 * 3.5e-3
+        volts[1] -= 0.1 * 3.5e-3
+        _, errors, lsb = measure.endpoint_errors(codes, volts)
+        self.assertAlmostEqual(lsb, 3.5e-3, places=12)
+        self.assertAlmostEqual(measure.worst(errors), 0.3, places=9)
+        _, errors, _ = measure.endpoint_errors(codes[::-1], volts[::-1])
+        self.assertAlmostEqual(measure.worst(errors), 0.3, places=9)
+
+    def test_doubled_gain_is_no_error(self):
+        codes = np.array([8, 64, 128, 192, 247])
+        _, errors, lsb = measure.endpoint_errors(codes, ramp(codes, lsb=7e-3))
+        self.assertAlmostEqual(lsb, 7e-3, places=12)
+        self.assertLess(np.abs(errors).max(), 1e-9)
+
+
+class EntryTime(unittest.TestCase):
+    times = np.linspace(0, 2e-3, 2001)
+
+    def test_exponential_settling(self):
+        # 0.9 V with a 0.2 ms time constant from 0: within 3.5 mV after tau * ln(0.9 / 3.5e-3)
+        volts = 0.9 * (1 - np.exp(-self.times / 0.2e-3))
+        expected = 0.2e-3 * math.log(0.9 / 3.5e-3)
+        self.assertAlmostEqual(measure.entry_time(self.times, volts, 0.9, 3.5e-3), expected, delta=2e-6)
+
+    def test_settling_from_above(self):
+        volts = 0.9 * (1 + np.exp(-self.times / 0.2e-3))
+        expected = 0.2e-3 * math.log(0.9 / 3.5e-3)
+        self.assertAlmostEqual(measure.entry_time(self.times, volts, 0.9, 3.5e-3), expected, delta=2e-6)
+
+    def test_last_excursion_counts(self):
+        volts = np.full_like(self.times, 0.9)
+        volts[(self.times > 1.0e-3) & (self.times < 1.2e-3)] = 0.95
+        self.assertAlmostEqual(measure.entry_time(self.times, volts, 0.9, 3.5e-3), 1.2e-3, delta=2e-6)
+
+    def test_not_settled_in_the_window(self):
+        volts = 0.9 * (1 - np.exp(-self.times / 2e-3))
+        self.assertIsNone(measure.entry_time(self.times, volts, 0.9, 3.5e-3, until=1.5e-3))
+
+    def test_window_end_is_respected(self):
+        volts = np.full_like(self.times, 0.9)
+        volts[self.times > 1.5e-3] = 0.5
+        self.assertAlmostEqual(measure.entry_time(self.times, volts, 0.9, 3.5e-3, until=1.4e-3), 0.0)
+
+    def test_bad_band_fails(self):
+        with self.assertRaises(measure.BadInput):
+            measure.entry_time(self.times, self.times, 0.9, 0)

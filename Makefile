@@ -1,0 +1,48 @@
+PYTHON ?= python3
+CONFIG := signoff/anistringdac.toml
+JOBS ?= $(shell nproc)
+
+.PHONY: build rtl tables netlists test ci main signoff crossings clean
+
+build: rtl netlists tables
+
+rtl: build/cal_ctrl.vvp
+
+build/cal_ctrl.vvp: rtl/cal_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $<
+
+# Generated views must equal the committed ones.
+netlists:
+	$(PYTHON) ip/dac_core.py
+	git diff --exit-code -- ip/dac_core.sp
+
+tables:
+	$(PYTHON) -m anistringdac.tables
+	git diff --stat --exit-code -- anistringdac/tables
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t .
+
+# Everything that CI runs: every configuration in signoff/, then the open items.
+ci: build test
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# The whole circuit at the typical corner.
+main: rtl
+	signoff sim $(CONFIG) system --corner tt
+
+signoff: build
+	signoff run $(CONFIG) -j $(JOBS)
+
+# Shortest benches at the crossings of the specification's ranges, outside CI.
+crossings: rtl
+	signoff sim $(CONFIG) vref_ramp bias_dc outbuf_dc loop_out loop_ref --corner ss_cold --out build/signoff/crossings_ss_cold
+	signoff sim $(CONFIG) vref_ramp bias_dc outbuf_dc loop_out loop_ref --corner ff_hot --at vdd=1.62 --out build/signoff/crossings_ff_low
+
+clean:
+	rm -rf build

@@ -1,0 +1,101 @@
+"""System bench: the transient start-up and code sequence, then an operating point at the final trim.
+
+The final VREF and OUT that start-up is judged against come from the operating point, because the
+co-simulated logic cannot run a second analysis in the transient's circuit.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from anistringdac import measure  # noqa: E402
+
+RAMP_START = 0.0
+CODE_STEP = 2.2e-3
+CODES = [8, 64, 128, 192, 247]
+FAILED = re.compile(r"^\s*((Error|Fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|Message: .*(failed|mismatched)|"
+                    r"This VVP simulation|no such vector|Transient op", re.M)
+
+
+def deck(name, params=""):
+    text = (ROOT / "benches" / name).read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace(".include ../ip/", f".include {ROOT}/ip/")
+    return f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{params}{body}"
+
+
+def simulate(name, text):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    path = folder / name
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(log)
+    bad = [line.strip() for line in log.splitlines() if FAILED.search(line)]
+    if done.returncode or bad:
+        sys.exit(f"system: ngspice failed in {path.name}: {bad[:3] or done.returncode}")
+    return log
+
+
+def value(log, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if not found:
+        sys.exit(f"system: the run printed no {name}")
+    return float(found[-1])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    link = folder / "cal_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "cal_ctrl.vvp")
+
+    # TRANSIENT
+    log = simulate("system_tran.sp", deck("system_tran.sp"))
+    trim = int(round(value(log, "trim")))
+    outs = [value(log, f"out{code}") for code in CODES]
+    iq_ua = value(log, "iq_ua")
+
+    # OPERATING POINT
+    bits = " ".join(f"b{bit}={trim >> bit & 1}" for bit in range(5))
+    log = simulate("system_op.sp", deck("system_op.sp", f".param {bits}\n"))
+    vref_final, out_final, vtop_final = (value(log, name) for name in ("vref_final_v", "out_final_v", "vtop_final_v"))
+    iref_na = value(log, "iref_na")
+    lsb = vtop_final / 256
+
+    # START-UP
+    data = np.loadtxt(folder / "startup.txt", ndmin=2)
+    times, vref, out, ready = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    t_vref = measure.entry_time(times, vref, vref_final, vref_final / 256, until=CODE_STEP)
+    t_out = measure.entry_time(times, out, out_final, lsb, until=CODE_STEP)
+    risen = np.nonzero(ready > float(os.environ["SIGNOFF_VDD"]) / 2)[0]
+    t_ready = float(times[risen[0]]) if risen.size and risen[0] > 0 else None
+
+    # Not settled inside the hold is printed as the end of the hold, which fails the row.
+    t_vref_ms = (CODE_STEP if t_vref is None else t_vref - RAMP_START) * 1e3
+    t_ready_ms = (CODE_STEP if None in (t_out, t_ready) else max(t_out, t_ready) - RAMP_START) * 1e3
+
+    # FUNCTION
+    _, errors, step = measure.endpoint_errors(CODES, outs, "function")
+    print(f"trim = {trim}")
+    print(f"iq_ua = {iq_ua:.6g}")
+    print(f"vref_final_v = {vref_final:.6g}")
+    print(f"out_final_v = {out_final:.6g}")
+    print(f"vtop_final_v = {vtop_final:.6g}")
+    print(f"iref_na = {iref_na:.6g}")
+    print(f"t_vref_ms = {t_vref_ms:.6g}")
+    print(f"t_out_ms = {(CODE_STEP if t_out is None else t_out) * 1e3:.6g}")
+    print(f"t_ready_ms = {t_ready_ms:.6g}")
+    print(f"func_err_lsb = {abs(measure.worst(errors)):.6g}")
+    print(f"gain_err_lsb = {(outs[-1] - outs[0]) / lsb - (CODES[-1] - CODES[0]):.6g}")
+    print(f"mid_err_lsb = {(outs[2] - vtop_final * 128 / 256) / lsb:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+Design review
+=============
+
+The architecture plan was reviewed before any design work, by reading and hand calculation from the kit's model cards.
+A second reading of the plan against the specification added DR8 and DR9.
+Each line gives the failing case, its severity, the fix taken into the design, and the bench figure or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ss_cold the zero-VGS leakage that charges each branch of vref_5t is about 220 times smaller than at tt, so the reference could take several milliseconds to start after the supply ramp.
+     - fatal
+     - The zero-VGS devices and the diode sit near the minimum L of 0.35 um, VREF's capacitance is kept small, and a start-up kick from bias_gen holds the reference's nodes at or just above their final values while KICK is high. The sequencer keeps KICK through reset and the first 6 cycles of WAIT.
+     - ``vref_ramp.t_vref_ms`` at ss_cold, run before the rest was sized; ``system.t_vref_ms`` and ``system.t_ready_ms`` (rows startup_ref and startup) at every corner.
+   * - DR2
+     - The search keeps a bit while DIG is high, so it stops with the offset in (0, step]. The comparator also decides at the digitizer's trip rather than at MID, which adds (Vtrip - MID)/A of the same sign. At ff_hot the worst of 20 runs reached 1.56 to 1.81 mV against 1.5 mV.
+     - serious
+     - One unit current, switched in only while CAL is high, moves the comparator's view by half a step, so the residual is centred. The output buffer's gain is at least 80 dB for OUT from 0.5 to 1.3 V, and the budget carries a trim DNL line.
+     - ``offset.cal_mv`` (row offset_cal) in 20 runs at every corner, with ``offset.trim`` printed beside it.
+   * - DR3
+     - With the output pair's bulk on its source, its VSG at ff_hot falls near zero and its VSD at code 8 goes negative, so the follower error reaches several LSB at low codes.
+     - fatal
+     - The pair's n-well goes to VDD. Two operating-point checks replace the headroom rule, and the first stage alone must give a loop gain of 60 at code 8.
+     - ``inl.pair_vsd_v``, ``inl.tail_vsd_v`` and ``inl.loop_gain_8`` at every corner (row inl), and the crossing runs of ``make crossings``.
+   * - DR4
+     - The feedback paths of both buffers were inside their subcircuits, so no bench could break the loop to measure it.
+     - serious
+     - refbuf and outbuf each have an FB port, tied to their outputs in the top level, and the loop benches insert the probe between output and FB.
+     - ``loop_ref.pm_deg`` and ``loop_out.pm_deg`` (rows pm_refbuf and pm_outbuf) at every corner.
+   * - DR5
+     - VREF, and with it the span, moves by about 15% over process, which the output and headroom ranges and a fixed 0.45 V mid tap in the offset bench did not allow for.
+     - serious
+     - The span is 0.9 V at tt and follows VREF elsewhere (0.76 to 1.04 V). Ranges carry 1.04 V, and the offset bench takes MID from the reference and refbuf through a two-resistor res_high_po string of the real total resistance.
+     - ``inl.vtop_v`` and ``tc.vtop_v``; row tc_fullscale at every corner and supply; the offset bench's own MID.
+   * - DR6
+     - The reference current was budgeted per branch at ss_cold, which over the 20,000-fold spread of zero-VGS current to ff_hot contradicted the 20 uA total.
+     - minor
+     - The reference is budgeted at 0.1 uA or less at tt, and start-up rests on the kick, not on current.
+     - ``system.iref_na`` at every corner; ``system.iq_ua`` (row supply_current) at tt.
+   * - DR7
+     - The CPU budget left out the reruns of planted faults, which brought CI near its time limit on two cores.
+     - minor
+     - At most one planted fault sits on a 60-sample row. An INL or offset sample takes 20 s or less, a system run 6 minutes or less.
+     - CI's own time, recorded in the README.
+   * - DR8
+     - The system bench took the final value of OUT and VREF from a short hold of code 240 just past 2 ms. A reference still drifting at ss_cold would then pass startup and startup_ref against a value that it had not reached.
+     - serious
+     - The final VREF and OUT come from an operating point of the same netlist at the same corner, code and final TRIM, and both start-up times are measured against those values.
+     - ``system.t_vref_ms``, ``system.t_ready_ms``, with ``system.vref_final_v`` and ``system.out_final_v`` printed beside them.
+   * - DR9
+     - The INL row binds the extracted string, but nothing in the plan put the extracted dac_core into the inl bench, so the row could pass on the schematic string alone.
+     - serious
+     - Once dac_core is drawn, its layout key goes into the models configuration, so the inl bench simulates the extracted netlist with resistor mismatch active, and signoff fails the row if that netlist is missing.
+     - Row inl on the extracted core. The drawn core is not built yet and stands in the pending list with this rule.

@@ -1,0 +1,35 @@
+.subckt bias_gen VDD VSS IBN_REF IBN_OUT IBN_KICK
+
+* PMOS mirror
+xp1 nb pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 17 at 250 nA, L 2 for mirror gain
+xp2 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* beta multiplier
+* xn2 is lvt against the regular xn1. Their threshold difference falls from ss to ff as the
+* resistor does, which holds the sinks to -16 %/+19 % where a K = 4 pair gave -21 %/+34 %.
+xn1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 20 at 250 nA, L 4 for sink output resistance
+xn2 pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 390 kohm degeneration
+xr1 rs r1 VSS sky130_fd_pr__res_high_po w=1 l=300
+xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1 l=300
+xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1 l=300
+xr4 r3 VSS VSS sky130_fd_pr__res_high_po w=1 l=300
+
+* start-up
+* The MIM capacitor lifts SX with the supply ramp, so xs3 pulls PG low at once. Once NB is up,
+* xs2 holds SX low. The zero-VGS leakage of xs1 keeps SX high in any zero-current state.
+xs1 sx VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2 sx nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 50 nA against the leakage of xs1
+xs3 pg sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcs VDD sx sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* 250 nA sinks
+xk1 IBN_REF nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk2 IBN_OUT nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk3 IBN_KICK nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire load
+cw1 nb VSS 5f
+cw2 pg VSS 5f
+.ends
