@@ -1,52 +1,28 @@
-refbuf loop gain with dac_core as its load at codes 8, 128 and 247
-
-* VREF stands in for vref_5t (0.43 V at ss, 0.57 V at ff: override vref) behind an estimated output impedance.
-* Each IBN stands in for a 250 nA sink of bias_gen.
-.param vref=0.5
+anistringdac reference buffer loop gain with the string as its load, at codes 8, 128 and 247
+.include ../ip/anistringdac.sp
+.include fixed_levels.inc
 .options reltol=1e-6 vntol=1n
 
-* SUPPLIES AND BIAS
-vsupply VDD 0 {vdd}
-vref_src vref_in 0 {vref}
-rvref vref_in vref 1meg
+vdd vdd 0 {vdd}
 
-* CODE PINS
-* code 8 on line a, 128 on line b, 247 on line c
-vlow low_src 0 0
-vhigh high_src 0 {vdd}
-rlow low_src low_in 1k
-rhigh high_src high_in 1k
-xblow low_in 0 0 VDD VDD low sky130_fd_sc_hd__buf_1
-xbhigh high_in 0 0 VDD VDD high sky130_fd_sc_hd__buf_1
-
-* LOOPS
-* The 0 V probe sits where the top level ties FB to VTOP and carries the AC stimulus.
-ibias8 ibn8 0 250n
-xbuf8 VDD 0 vref ibn8 vtop8 fb8 refbuf
+* DACS
+* One copy for each code. The 0 V probe sits where the top level ties the reference buffer's FB
+* to VTOP and carries the voltage stimulus; the current source injects the current stimulus.
+xdac8 vdd 0 low low low low high low low low out8 out8 vtop8 fb8 high low low low low low low low dig8 anistringdac_loops
 vprobe8 fb8 vtop8 dc 0 ac 0
 iinject8 0 vtop8 dc 0 ac 0
-xcore8 VDD 0 vtop8 low low low low high low low low tap8 mid8 dac_core
-cw_vtop8 vtop8 0 60f
-cw_tap8 tap8 0 20f
-cw_mid8 mid8 0 30f
-
-ibias128 ibn128 0 250n
-xbuf128 VDD 0 vref ibn128 vtop128 fb128 refbuf
+cload8 out8 0 10p
+cdig8 dig8 0 2f
+xdac128 vdd 0 high low low low low low low low out128 out128 vtop128 fb128 high low low low low low low low dig128 anistringdac_loops
 vprobe128 fb128 vtop128 dc 0 ac 0
 iinject128 0 vtop128 dc 0 ac 0
-xcore128 VDD 0 vtop128 high low low low low low low low tap128 mid128 dac_core
-cw_vtop128 vtop128 0 60f
-cw_tap128 tap128 0 20f
-cw_mid128 mid128 0 30f
-
-ibias247 ibn247 0 250n
-xbuf247 VDD 0 vref ibn247 vtop247 fb247 refbuf
+cload128 out128 0 10p
+cdig128 dig128 0 2f
+xdac247 vdd 0 high high high high low high high high out247 out247 vtop247 fb247 high low low low low low low low dig247 anistringdac_loops
 vprobe247 fb247 vtop247 dc 0 ac 0
 iinject247 0 vtop247 dc 0 ac 0
-xcore247 VDD 0 vtop247 high high high high low high high high tap247 mid247 dac_core
-cw_vtop247 vtop247 0 60f
-cw_tap247 tap247 0 20f
-cw_mid247 mid247 0 30f
+cload247 out247 0 10p
+cdig247 dig247 0 2f
 
 .control
 save v(vtop8) v(fb8) i(vprobe8) v(vtop128) v(fb128) i(vprobe128) v(vtop247) v(fb247) i(vprobe247)

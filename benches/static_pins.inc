@@ -8,23 +8,4 @@ bc3 c3_src 0 v = {vdd} * (floor(v(code) / 8 + 1e-6) - 2 * floor(v(code) / 16 + 1
 bc2 c2_src 0 v = {vdd} * (floor(v(code) / 4 + 1e-6) - 2 * floor(v(code) / 8 + 1e-6))
 bc1 c1_src 0 v = {vdd} * (floor(v(code) / 2 + 1e-6) - 2 * floor(v(code) / 4 + 1e-6))
 bc0 c0_src 0 v = {vdd} * (floor(v(code) + 1e-6) - 2 * floor(v(code) / 2 + 1e-6))
-rc7 c7_src c7_in 1k
-rc6 c6_src c6_in 1k
-rc5 c5_src c5_in 1k
-rc4 c4_src c4_in 1k
-rc3 c3_src c3_in 1k
-rc2 c2_src c2_in 1k
-rc1 c1_src c1_in 1k
-rc0 c0_src c0_in 1k
-xbc7 c7_in 0 0 vdd vdd code7 sky130_fd_sc_hd__buf_1
-xbc6 c6_in 0 0 vdd vdd code6 sky130_fd_sc_hd__buf_1
-xbc5 c5_in 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_1
-xbc4 c4_in 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
-xbc3 c3_in 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
-xbc2 c2_in 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
-xbc1 c1_in 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
-xbc0 c0_in 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
-
-* TRIM AT ITS RESET CODE, CALIBRATION AND KICK OFF
-xbhigh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_1
-xblow 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_1
+.include code_buffers.inc

@@ -22,15 +22,15 @@ cdig dig 0 2f
 
 .control
 op
-let vref_final_v = v(xdut.vref)
+let vref_final_v = v(xdut.xdac.vref)
 let out_final_v = v(out)
 let vtop_final_v = v(xdut.vtop)
 print vref_final_v out_final_v vtop_final_v
 
 * reference current, both branches from VDD
-let i_zero_vgs = @m.xdut.xref.xm3a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xref.xm3b.msky130_fd_pr__pfet_01v8_lvt[id]
-+ + @m.xdut.xref.xm3c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xref.xm3d.msky130_fd_pr__pfet_01v8_lvt[id]
-let iref_na = (abs(i_zero_vgs) + abs(@m.xdut.xref.xm1.msky130_fd_pr__pfet_01v8[id])) * 1e9
+let i_zero_vgs = @m.xdut.xdac.xref.xm3a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xdac.xref.xm3b.msky130_fd_pr__pfet_01v8_lvt[id]
++ + @m.xdut.xdac.xref.xm3c.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xdac.xref.xm3d.msky130_fd_pr__pfet_01v8_lvt[id]
+let iref_na = (abs(i_zero_vgs) + abs(@m.xdut.xdac.xref.xm1.msky130_fd_pr__pfet_01v8[id])) * 1e9
 print iref_na
 .endc
 .end

@@ -74,7 +74,7 @@ cload out 0 10p
 .option klu
 
 .control
-save v(vdd) v(out) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.vref) i(vsupply)
+save v(vdd) v(out) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.xdac.vref) i(vsupply)
 tran 1u 2.4m
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
@@ -101,6 +101,6 @@ meas tran out192 avg v(out) from=2.355m to=2.36m
 meas tran out247 avg v(out) from=2.395m to=2.4m
 
 set wr_singlescale
-wrdata startup.txt v(xdut.vref) v(out) v(ready)
+wrdata startup.txt v(xdut.xdac.vref) v(out) v(ready)
 .endc
 .end

@@ -11,11 +11,11 @@ cdig dig 0 2f
 .option klu
 
 .control
-save v(out) v(xdut.vtop) v(xdut.vref)
+save v(out) v(xdut.vtop) v(xdut.xdac.vref)
 dc temp 0 70 5
 wrdata tc.txt v(out)
 let vtop_v = v(xdut.vtop)[5]
-let vref_v = v(xdut.vref)[5]
+let vref_v = v(xdut.xdac.vref)[5]
 let out_v = v(out)[5]
 print vtop_v vref_v out_v
 .endc

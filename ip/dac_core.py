@@ -1,4 +1,3 @@
-"""Write ip/dac_core.sp: the 256-unit res_high_po string and its 8-level transmission-gate tree."""
 from pathlib import Path
 
 BITS = 8
@@ -40,6 +39,7 @@ def netlist():
     lines.append("")
 
     lines.append("* COMPLEMENTS")
+    lines.append("* one inverter a bit, each line drives up to 256 gates")
     for bit in range(BITS):
         lines.append(mosfet(f"xinv{bit}n", f"code{bit}_n", f"CODE{bit}", "VSS", "VSS", "nfet_01v8", 1, 0.15))
         lines.append(mosfet(f"xinv{bit}p", f"code{bit}_n", f"CODE{bit}", "VDD", "VDD", "pfet_01v8", 2, 0.15))

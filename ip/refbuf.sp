@@ -8,7 +8,7 @@ xmt1 tail IBN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xmt2 tail IBN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIRST STAGE
-* pair, gm/ID 19 at 250 nA a side; n-well on VDD keeps 0.3 V across the pair at ff_hot
+* pair, gm/ID 19 at 250 nA a side, n-well on VDD for 0.37 V of VSD at ff_hot
 xm1 d1 fbtap tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xm2 d2 VREF tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 * NMOS diodes and mirrors, gm/ID 20, L 4 for gain
@@ -21,26 +21,28 @@ xm7 pm pm VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xm8 o1 pm VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND STAGE
-* Only a pull-up is needed, because the string and the divider always sink at least 2 uA.
-* gm/ID 17 at 2.5 uA, standard VT so o1 sits low enough for xm8
+* The stage has no pull-down of its own, because the string and the divider always sink the output.
+* gm/ID 17 at 2.5 uA, standard VT so that o1 leaves xm8 its headroom
 xm9 VTOP o1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.3 ps=50.3
 
 * MILLER CAPACITOR
-* about 1 pF, loop crossover near 400 kHz; bottom plate on the low-impedance side
+* about 1 pF for a 400 kHz crossover, bottom plate on VTOP
 xcc o1 VTOP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * DIVIDER
-* Nine 220 kohm units, tap five up, so VTOP = 1.8 VREF. The ratio assumes VREF = 0.50 V at tt;
-* move the fbtap connection (or the unit count) if the reference lands elsewhere.
-xr1 FB div8 VSS sky130_fd_pr__res_high_po w=0.35 l=220
-xr2 div8 div7 VSS sky130_fd_pr__res_high_po w=0.35 l=220
-xr3 div7 div6 VSS sky130_fd_pr__res_high_po w=0.35 l=220
-xr4 div6 fbtap VSS sky130_fd_pr__res_high_po w=0.35 l=220
-xr5 fbtap div4 VSS sky130_fd_pr__res_high_po w=0.35 l=220
-xr6 div4 div3 VSS sky130_fd_pr__res_high_po w=0.35 l=220
-xr7 div3 div2 VSS sky130_fd_pr__res_high_po w=0.35 l=220
-xr8 div2 div1 VSS sky130_fd_pr__res_high_po w=0.35 l=220
-xr9 div1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=220
+* Eleven 220 kohm units with the tap seven up give VTOP = 11/7 VREF, 0.90 V for the reference's 0.572 V at tt.
+* If the reference moves, move fbtap or change the unit count.
+xr1 FB div10 VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xr2 div10 div9 VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xr3 div9 div8 VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xr4 div8 fbtap VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xr5 fbtap div6 VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xr6 div6 div5 VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xr7 div5 div4 VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xr8 div4 div3 VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xr9 div3 div2 VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xr10 div2 div1 VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xr11 div1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=220
 
 * WIRE LOAD ESTIMATE
 cw_tail tail VSS 3f
