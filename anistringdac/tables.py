@@ -24,6 +24,7 @@ DEVICES = {
 }
 WIDTH = 4.0
 VDS = 0.6
+HEADER = "# written by anistringdac/tables.py from ngspice sweeps; edit the script, not this file\n"
 COLUMNS = ["device", "l_um", "vgs", "id_per_um", "gm_id", "gm_gds", "ft_hz", "vth"]
 
 
@@ -100,12 +101,14 @@ def main():
         results = dict(zip(jobs, pool.map(lambda job: sweep(*job), jobs)))
     for corner in CORNERS:
         with open(OUT / f"gmid_{corner}.csv", "w", newline="") as handle:
+            handle.write(HEADER)
             writer = csv.writer(handle)
             writer.writerow(COLUMNS)
             for device in DEVICES:
                 writer.writerows([row[0], row[1], row[2], f"{row[3]:.4e}", f"{row[4]:.3f}", f"{row[5]:.1f}", f"{row[6]:.3e}", f"{row[7]:.4f}"]
                                  for row in results[corner, device])
     with open(OUT / "inverter_delay.csv", "w", newline="") as handle:
+        handle.write(HEADER)
         writer = csv.writer(handle)
         writer.writerow(["corner", "vdd", "tphl_ps", "tplh_ps"])
         writer.writerows([row[0], row[1], f"{row[2]:.1f}", f"{row[3]:.1f}"] for row in delays())
@@ -116,7 +119,7 @@ def main():
 def load(corner):
     table = {}
     with open(OUT / f"gmid_{corner}.csv") as handle:
-        for row in csv.DictReader(handle):
+        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
             key = (row["device"], float(row["l_um"]))
             table.setdefault(key, []).append([float(row[name]) for name in COLUMNS[2:]])
     return {key: np.array(value) for key, value in table.items()}
