@@ -24,7 +24,44 @@ It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists, with junction areas and estimated wire loads; no block is drawn yet.
+The rows come from one `signoff run signoff/anistringdac.toml` on 2026-12-25, which ended SIGNOFF OPEN, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C).
+The worst figure over corners, supplies and mismatch samples is given with where it occurred.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| endpoint INL, codes 8 to 247, 20 mismatch runs per corner | at most 0.5 LSB | 0.150 LSB | ff_hot sample 8 | met |
+| whole circuit, endpoint error at 8, 64, 128, 192, 247, tt | at most 0.5 LSB | 0.063 LSB | tt | met |
+| whole circuit, endpoint error, every corner | at most 0.5 LSB | 0.094 LSB | ff_hot | met |
+| supply ramp to READY and OUT within 1 LSB | at most 2 ms | 1.165 ms | ss_cold | met |
+| supply ramp to VREF within 1/256 | at most 2 ms | 0.458 ms | ss_cold | met |
+| offset after calibration, 20 mismatch runs per corner | within 1.5 mV | 0.796 mV | ss_cold sample 13 | met |
+| offset before trim (printed beside it) | none | -2.54 to 1.61 mV | | stretch |
+| full-scale box TC, 0 to 70 C, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 136.8 ppm/C | ff_hot, 1.98 V | met |
+| full-scale line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.694 %/V | ff_hot | missed, stretch |
+| code step 16 to 240 into 10 pF, to 0.5 LSB | at most 20 us | 6.72 us | tt | met |
+| reference buffer phase margin, string load | at least 55 deg | 70.2 deg | ff_hot | met |
+| output buffer phase margin, 10 pF, codes 8, 128, 247 | at least 55 deg | 59.4 deg | ff_hot | met |
+| supply current after ready, tt | at most 20 uA | 8.51 uA | tt | met |
+| full-scale output noise, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 345 uVrms | ss_cold | met, stretch |
+| model, logic bench, reset test, flow rows | | | | not built yet, in `signoff/pending` |
+
+Other figures of the same run:
+
+| Figure | tt | ss_cold | ff_hot | Bench figure |
+|---|---|---|---|---|
+| VREF | 0.572 V | 0.492 V | 0.671 V | `system.vref_final_v` |
+| VTOP (full span) | 0.900 V | 0.774 V | 1.055 V | `system.vtop_final_v` |
+| reference current | 19.8 nA | 0.13 nA | 1.64 uA | `system.iref_na` |
+| supply current after ready | 8.51 uA | 6.99 uA | 12.3 uA | `system.iq_ua` |
+| final TRIM, nominal netlist | 15 | 15 | 16 | `system.trim` |
+| minimum supply, line regulation within 0.5 %/V | 1.28 V | 1.15 V | not reached | `linereg.vdd_min_v` |
+
+The reference gives 0.572 V at tt rather than the 0.5 V first planned, and refbuf's divider (11 units, tapped 7 up) sets the span to 0.900 V from it.
+The span follows VREF over process, from 0.774 V at ss_cold to 1.055 V at ff_hot.
+The notes in `doc/notes/` give the block-level figures, each with the bench that made it.
+
+A whole `signoff run` took about 20 minutes on 8 cores, most of it in the 60 INL samples of about 3.5 CPU-minutes each.
 
 ## Use
 
