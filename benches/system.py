@@ -23,10 +23,20 @@ FAILED = re.compile(r"^\s*((Error|Fatal)\b(?!\s*=)|error:)|simulation\(s\) abort
 
 
 def deck(name, params=""):
-    text = (ROOT / "benches" / name).read_text()
-    title, body = text.split("\n", 1)
-    body = body.replace(".include ../ip/", f".include {ROOT}/ip/")
-    return f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{params}{body}"
+    """The deck with the benches' own includes read in, and the models and cells of this run ahead of it."""
+    title, body = (ROOT / "benches" / name).read_text().split("\n", 1)
+    header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+    return f"{title}\n{header}{params}{_included(body)}"
+
+
+def _included(text):
+    def one(match):
+        path = (ROOT / "benches" / match[1]).resolve()
+        return _included(path.read_text()) if path.parent == ROOT / "benches" else f".include {path}"
+
+    # ngspice lowers the case of a path in sim_args, so the logic is named by a link in the run's folder.
+    text = text.replace("$ROOT/build/cal_ctrl.vvp", "./cal_ctrl.vvp")
+    return re.sub(r"(?m)^\.include (\S+)", one, text)
 
 
 def simulate(name, text):
