@@ -63,6 +63,17 @@ The notes in `doc/notes/` give the block-level figures, each with the bench that
 
 A whole `signoff run` took about 20 minutes on 8 cores, most of it in the 60 INL samples of about 3.5 CPU-minutes each.
 
+## Planted faults
+
+`signoff run` plants each fault in a copy of the project and requires the row named to fail there.
+
+| Patch | Slip | Row that catches it |
+|---|---|---|
+| `tests/faults/outbuf_nulling_resistor_short.patch` | the Miller nulling resistor typed at a tenth of its length | pm_outbuf |
+| `tests/faults/cal_ctrl_search_sense.patch` | the trim search keeps a bit on the wrong level of DIG | offset_cal |
+
+A circuit fault that moves a figure of the model and a layout fault come with the model and the drawn core.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog, Yosys and the SKY130 kit in `$PDK_ROOT`.
