@@ -12,7 +12,7 @@ cdig dig 0 2f
 
 .control
 save v(out)
-dc vdd 1.98 1.0 -0.01
+dc vdd 1.98 1.0 -0.02
 wrdata linereg.txt v(out)
 .endc
 .end
