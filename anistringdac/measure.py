@@ -1,12 +1,3 @@
-"""Figures of the DAC's benches, called as post scripts on what the decks write.
-
-    python3 -m anistringdac.measure inl FILE [--first 8 --last 247]
-    python3 -m anistringdac.measure tc FILE
-    python3 -m anistringdac.measure linereg FILE [--low 1.62 --high 1.98 --limit 0.5]
-
-FILE holds columns as ngspice's wrdata writes them (x, y pairs). Each prints
-'name = number' lines and exits non-zero on an input that it cannot read.
-"""
 import argparse
 import math
 import sys
@@ -136,6 +127,7 @@ def minimum_supply(vdd, volts, high, limit):
 
 
 def main(argv=None):
+    """Print the figures of one bench's output file as 'name = number' lines; exit 2 on input it cannot read."""
     parser = argparse.ArgumentParser(prog="anistringdac.measure")
     parser.add_argument("figure", choices=["inl", "tc", "linereg"])
     parser.add_argument("file")

@@ -1,8 +1,3 @@
-"""Build the gm/ID and delay tables from ngspice sweeps of the kit's 1.8 V devices.
-
-Run as `python3 -m anistringdac.tables` from the project's root. The CSV files in
-anistringdac/tables/ are written by this script and committed beside it.
-"""
 import csv
 import re
 import sys

@@ -1,8 +1,3 @@
-"""System bench: the transient start-up and code sequence, then an operating point at the final trim.
-
-The final VREF and OUT that start-up is judged against come from the operating point, because the
-co-simulated logic cannot run a second analysis in the transient's circuit.
-"""
 import os
 import re
 import subprocess
@@ -66,6 +61,7 @@ def main():
     link.symlink_to(ROOT / "build" / "cal_ctrl.vvp")
 
     # TRANSIENT
+    # The co-simulated logic cannot run a second analysis, so the operating point is a run of its own.
     log = simulate("system_tran.sp", deck("system_tran.sp"))
     trim = int(round(value(log, "trim")))
     outs = [value(log, f"out{code}") for code in CODES]
@@ -91,7 +87,7 @@ def main():
     t_ready_ms = (CODE_STEP if None in (t_out, t_ready) else max(t_out, t_ready) - RAMP_START) * 1e3
 
     # FUNCTION
-    _, errors, step = measure.endpoint_errors(CODES, outs, "function")
+    _, errors, _ = measure.endpoint_errors(CODES, outs, "function")
     print(f"trim = {trim}")
     print(f"iq_ua = {iq_ua:.6g}")
     print(f"vref_final_v = {vref_final:.6g}")
