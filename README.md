@@ -25,7 +25,7 @@ It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
 ## Results
 
 Every figure below is from the schematic netlists, with junction areas and estimated wire loads; no block is drawn yet.
-The rows come from one `signoff run signoff/anistringdac.toml` on 2026-12-25, which ended SIGNOFF OPEN, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C).
+The rows come from the `signoff run signoff/anistringdac.toml` inside `.ci/run` on a clean clone on 2026-12-25, which ended SIGNOFF OPEN, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C).
 The worst figure over corners, supplies and mismatch samples is given with where it occurred.
 
 | Row | Limit | Worst | Where | Status |
@@ -55,13 +55,13 @@ Other figures of the same run:
 | reference current | 19.8 nA | 0.13 nA | 1.64 uA | `system.iref_na` |
 | supply current after ready | 8.51 uA | 6.99 uA | 12.3 uA | `system.iq_ua` |
 | final TRIM, nominal netlist | 15 | 15 | 16 | `system.trim` |
-| minimum supply, line regulation within 0.5 %/V | 1.28 V | 1.15 V | not reached | `linereg.vdd_min_v` |
+| minimum supply, line regulation within 0.5 %/V | 1.28 V | 1.16 V | not reached | `linereg.vdd_min_v` |
 
 The reference gives 0.572 V at tt rather than the 0.5 V first planned, and refbuf's divider (11 units, tapped 7 up) sets the span to 0.900 V from it.
 The span follows VREF over process, from 0.774 V at ss_cold to 1.055 V at ff_hot.
 The notes in `doc/notes/` give the block-level figures, each with the bench that made it.
 
-A whole `signoff run` took about 20 minutes on 8 cores, most of it in the 60 INL samples of about 3.5 CPU-minutes each.
+That run of `.ci/run` took 23 minutes on 8 cores: 18 minutes in the spec rows, most of it in the 60 INL samples of about 3.5 CPU-minutes each, and 1 minute in the planted faults.
 
 ## Planted faults
 
