@@ -14,8 +14,7 @@ xbt3 t3_src 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
 xbt2 t2_src 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
 xbt1 t1_src 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
 xbt0 t0_src 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
-xbhigh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_1
-xblow 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_1
+.include fixed_levels.inc
 xdut vdd 0 high high high high low low low low out trim4 trim3 trim2 trim1 trim0 low low low dig anistringdac
 cload out 0 10p
 cdig dig 0 2f
