@@ -158,9 +158,6 @@ class CommandLine(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class EndpointErrors(unittest.TestCase):
     def test_sparse_codes(self):
@@ -212,3 +209,7 @@ class EntryTime(unittest.TestCase):
     def test_bad_band_fails(self):
         with self.assertRaises(measure.BadInput):
             measure.entry_time(self.times, self.times, 0.9, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
