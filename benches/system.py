@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from anistringdac import measure  # noqa: E402
 
-RAMP_START = 0.0
+# The supply ramp of system_tran.sp starts at time 0, so a time of the run is a time from the ramp's start.
 CODE_STEP = 2.2e-3
 CODES = [8, 64, 128, 192, 247]
 FAILED = re.compile(r"^\s*((Error|Fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|Message: .*(failed|mismatched)|"
@@ -83,8 +83,8 @@ def main():
     t_ready = float(times[risen[0]]) if risen.size and risen[0] > 0 else None
 
     # Not settled inside the hold is printed as the end of the hold, which fails the row.
-    t_vref_ms = (CODE_STEP if t_vref is None else t_vref - RAMP_START) * 1e3
-    t_ready_ms = (CODE_STEP if None in (t_out, t_ready) else max(t_out, t_ready) - RAMP_START) * 1e3
+    t_vref_ms = (CODE_STEP if t_vref is None else t_vref) * 1e3
+    t_ready_ms = (CODE_STEP if None in (t_out, t_ready) else max(t_out, t_ready)) * 1e3
 
     # FUNCTION
     _, errors, _ = measure.endpoint_errors(CODES, outs, "function")
