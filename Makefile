@@ -40,9 +40,10 @@ signoff: build
 	signoff run $(CONFIG) -j $(JOBS)
 
 # Shortest benches at the crossings of the specification's ranges, outside CI.
-crossings: rtl
-	signoff sim $(CONFIG) vref_ramp bias_dc outbuf_dc loop_out loop_ref --corner ss_cold --out build/signoff/crossings_ss_cold
-	signoff sim $(CONFIG) vref_ramp bias_dc outbuf_dc loop_out loop_ref --corner ff_hot --at vdd=1.62 --out build/signoff/crossings_ff_low
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc,fs_hot_lv,fs_cold,sf_hot,sf_cold
+crossings: build
+	signoff sim benches/crossings.toml vref_ramp bias_dc refbuf_dc core_dc outbuf_dc digitizer_dc loop_ref loop_out \
+	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build
