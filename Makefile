@@ -2,15 +2,18 @@ PYTHON ?= python3
 CONFIG := signoff/anistringdac.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: build rtl tables netlists test ci main signoff crossings clean
+.PHONY: build rtl layout tables netlists test ci main signoff crossings clean
 
-build: rtl netlists tables
+build: rtl layout netlists tables
 
 rtl: build/cal_ctrl.vvp
 
 build/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
+
+layout:
+	$(PYTHON) layout/dac_core.py
 
 # Generated views must equal the committed ones.
 netlists:

@@ -2,8 +2,6 @@ from pathlib import Path
 
 BITS = 8
 UNIT = "sky130_fd_pr__res_high_po w=2.85 l=14.2"
-TAP_WIRE = "2f"
-NODE_WIRE = "3f"
 
 
 def mosfet(name, drain, gate, source, bulk, kind, width, length):
@@ -57,11 +55,7 @@ def netlist():
             lines += gate(f"xg{level}_{index}b", below(2 * index + 1), out, f"CODE{bit}", f"code{bit}_n")
     lines.append("")
 
-    lines.append("* WIRE LOAD ESTIMATE")
-    lines += [f"cw_{tap(k)} {tap(k)} VSS {TAP_WIRE}" for k in range(1, 256)]
-    lines += [f"cw_{node(level, index)} {node(level, index)} VSS {NODE_WIRE}"
-              for level in range(1, BITS) for index in range(2 ** (BITS - level))]
-    lines += ["", ".ends dac_core"]
+    lines.append(".ends dac_core")
     return "\n".join(lines) + "\n"
 
 
