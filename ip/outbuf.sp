@@ -7,22 +7,26 @@ xmb IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.
 xm5 tail IBN VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=32 ad=18.6 as=18.6 pd=146.6 ps=146.6
 
 * FIRST STAGE
-* pair, n-well on VDD for headroom at low inputs, gm/ID near 18 at 0.5 uA a side, L 4 for gain
-xm1 x inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=16 ad=18.6 as=18.6 pd=137 ps=137
-xm2 d inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=16 ad=18.6 as=18.6 pd=137 ps=137
-* load, weak inversion, L 8 for gain
-xm3 d d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=8 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-xm4 x d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=8 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+* pair, n-well on VDD, 7.8 nA/um and gm/ID near 18. L 8 adds about 40 mV of VSG over L 4 for the
+* pair's VSD at code 8, and the tail keeps 0.15 V at code 247.
+xm1 x inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=16 ad=18.6 as=18.6 pd=137 ps=137
+xm2 d inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=16 ad=18.6 as=18.6 pd=137 ps=137
+* load, 6.3 nA/um at L 4, gm/ID 27, so d sits near 0.34 V at tt, low enough for the pair at code 8
+xm3 d d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
+xm4 x d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
 
 * SECOND STAGE
-* same current density as the load, so x rests at the load's VGS and the systematic offset is small
-xm6 OUT x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=108 l=4 nf=12 ad=31.3 as=31.3 pd=223 ps=223
+* 6.9 nA/um at L 1, VGS 0.33 V at tt, just under the load, so x at code 8 stays near d. The short L
+* keeps the gate area, which sets the comparator's decision time and the second pole, at the
+* cost of gm/gds 70.
+xm6 OUT x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=432 l=1 nf=48 ad=125.3 as=125.3 pd=891.8 ps=891.8
 * 96 units for 3 uA, 0.3 V/us into 10 pF
 xm7 OUT IBN VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=1 nf=96 ad=55.7 as=55.7 pd=440 ps=440
 
 * MILLER CAPACITOR
-* about 4 pF, with about 50 kohm in series for a left-half-plane zero near the output pole
-xcc ccb OUT sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* about 6 pF for 74 degrees or more at every corner, with about 50 kohm in series for a
+* left-half-plane zero near the output pole
+xcc ccb OUT sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xrz ccb rz VSS sky130_fd_pr__res_high_po w=1 l=150
 xsc1 x calb rz VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsc2 ccb CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -33,12 +37,13 @@ xsc2 ccb CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * from balance and a small overdrive after a large one still decides within a
 * clock period. Each clamp is the top device of a two-diode replica at a few nA.
 xtl vbl IBN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=5.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdl1 vbl vbl vml VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdl2 vml vml VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* W 3.3 keeps vml level with x, so the lower clamp stays off while x is near balance
+xdl1 vbl vbl vml VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xdl2 vml vml VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xcl cl vbl OUT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsl x CAL cl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * about 6 nA, 1/95 of a load device
-xth vbh d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xth vbh d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdh1 vmh vmh VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdh2 vbh vbh vmh VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xch ch vbh OUT VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
