@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -84,6 +85,36 @@ def entry_time(times, volts, final, band, until=None):
     return float(times[index] + share * (times[index + 1] - times[index]))
 
 
+# HEADROOM IN THERMAL VOLTAGES
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+def read_figure(path, name):
+    """The value of one 'name = number' line of a file that ngspice's print wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    found = [line.split("=", 1)[1] for line in path.read_text().splitlines()
+             if "=" in line and line.split("=", 1)[0].strip() == name]
+    if len(found) != 1:
+        raise BadInput(f"{path}: expected one line '{name} = number', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BadInput(f"{path}: '{found[0].strip()}' is not a number") from None
+    if not math.isfinite(value):
+        raise BadInput(f"{path}: {name} is not a finite number")
+    return value
+
+
+def in_thermal_voltages(volts, temp_c):
+    """A voltage over kT/q at temp_c degrees Celsius."""
+    if not (math.isfinite(volts) and math.isfinite(temp_c)) or temp_c <= -273.15:
+        raise BadInput(f"thermal voltage: {volts!r} V at {temp_c!r} C cannot be scaled")
+    return volts / (BOLTZMANN * (temp_c + 273.15) / CHARGE)
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = np.asarray(values, float)
@@ -136,15 +167,26 @@ def main(argv=None):
     parser.add_argument("--low", type=float, default=1.62)
     parser.add_argument("--high", type=float, default=1.98)
     parser.add_argument("--limit", type=float, default=0.5)
+    parser.add_argument("--pair", help="inl: the file holding pair_vsd_v, read at the temperature in SIGNOFF_TEMP")
     args = parser.parse_args(argv)
     try:
         x, (y,) = read_columns(args.file)
         if args.figure == "inl":
             codes, inl, lsb = endpoint_inl(x, y, args.first, args.last)
+            pair_ut = None
+            if args.pair:
+                temp = os.environ.get("SIGNOFF_TEMP", "")
+                try:
+                    temp_c = float(temp)
+                except ValueError:
+                    raise BadInput(f"inl: SIGNOFF_TEMP is '{temp}', not a temperature") from None
+                pair_ut = in_thermal_voltages(read_figure(args.pair, "pair_vsd_v"), temp_c)
             print(f"inl_lsb = {abs(worst(inl)):.6g}")
             print(f"inl_signed_lsb = {worst(inl):.6g}")
             print(f"inl_code = {int(codes[np.argmax(np.abs(inl))])}")
             print(f"lsb_mv = {lsb * 1e3:.6g}")
+            if pair_ut is not None:
+                print(f"pair_vsd_ut = {pair_ut:.6g}")
         elif args.figure == "tc":
             print(f"tc_ppm = {box_tc_ppm(x, y):.6g}")
         else:

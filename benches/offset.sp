@@ -1,15 +1,7 @@
 anistringdac output buffer offset at mid code, before and after calibration
 
-* SUPPLY, CLOCK AND RESET
-.param tramp=100u trst=150u tclk=30.517578u edge=5n
-vsupply vdd_src 0 pwl(0 0 {tramp} {vdd})
-rsupply vdd_src vdd 2
-vclk clk_src 0 pulse(0 {vdd} 5u {edge} {edge} {tclk/2-edge} {tclk})
-vrst rst_src 0 pwl(0 0 {trst} 0 {trst+edge} {vdd})
-rclk clk_src clk_in 1k
-rrst rst_src rst_in 1k
-xbclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_1
-xbrst rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
+.include supply_clock_reset.inc
+xclock clk_src rst_src clk rst_n vdd clock_drivers
 
 * REFERENCE, BIAS AND MID TAP
 * Two res_high_po halves of the string's 450 kohm put MID at the corner's own mid tap,

@@ -159,6 +159,57 @@ class CommandLine(unittest.TestCase):
 
 
 
+class ThermalVoltages(unittest.TestCase):
+    def test_one_thermal_voltage_at_27_c(self):
+        # kT/q is 25.865 mV at 300.15 K
+        self.assertAlmostEqual(measure.in_thermal_voltages(25.865e-3, 27), 1.0, delta=1e-4)
+
+    def test_hot_corner_reads_fewer(self):
+        # 0.102 V at 70 C is 3.45 thermal voltages, the case of the fs, hot crossing
+        self.assertAlmostEqual(measure.in_thermal_voltages(0.102, 70), 3.449, delta=0.002)
+        self.assertAlmostEqual(measure.in_thermal_voltages(-0.102, 70), -3.449, delta=0.002)
+
+    def test_bad_temperature_fails(self):
+        with self.assertRaises(measure.BadInput):
+            measure.in_thermal_voltages(0.1, float("nan"))
+        with self.assertRaises(measure.BadInput):
+            measure.in_thermal_voltages(0.1, -300)
+
+
+class PairCommandLine(unittest.TestCase):
+    def run_inl(self, pair_text, temp="70"):
+        with tempfile.TemporaryDirectory() as folder:
+            pair = Path(folder) / "pair.txt"
+            if pair_text is not None:
+                pair.write_text(pair_text)
+            env = {"PATH": "/usr/bin:/bin", "SIGNOFF_TEMP": temp} if temp is not None else {"PATH": "/usr/bin:/bin"}
+            return subprocess.run([sys.executable, "-m", "anistringdac.measure", "inl", str(CASES / "inl_bow_0p25.txt"),
+                                   "--pair", str(pair)], cwd=ROOT, capture_output=True, text=True, env=env)
+
+    def test_pair_in_thermal_voltages(self):
+        done = self.run_inl("pair_vsd_v = 1.0200000000e-01\n")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["pair_vsd_ut"]), 3.449, delta=0.002)
+        self.assertAlmostEqual(float(figures["inl_lsb"]), 0.25, delta=0.002)
+
+    def test_missing_pair_file_fails(self):
+        done = self.run_inl(None)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(done.stdout, "")
+
+    def test_garbled_pair_file_fails(self):
+        for text in ("pair_vsd_v = fast\n", "tail_vsd_v = 0.4\n", "pair_vsd_v = 0.1\npair_vsd_v = 0.2\n"):
+            done = self.run_inl(text)
+            self.assertNotEqual(done.returncode, 0, text)
+            self.assertEqual(done.stdout, "")
+
+    def test_missing_temperature_fails(self):
+        done = self.run_inl("pair_vsd_v = 0.102\n", temp=None)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(done.stdout, "")
+
+
 class EndpointErrors(unittest.TestCase):
     def test_sparse_codes(self):
         codes = np.array([8, 64, 128, 192, 247])

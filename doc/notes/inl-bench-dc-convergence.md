@@ -1,9 +1,50 @@
-# INL bench: a DC sweep of the codes is too slow
+# INL bench: why a DC sweep of the codes is slow, and the staircase that replaced it
 
-The first inl bench swept the code with `.dc` through the whole circuit. Every one of the 240 points needed dynamic gmin stepping, about 1.7 s each, so one sample took about 7 minutes against the plan's 20 s. Separate operating points per code were no faster, and `itl1`, `itl2`, `abstol`, `vntol` and `rshunt` did not remove the gmin stepping.
+The inl bench reads the whole circuit at every code from 8 to 247 in one transient, a staircase of codes in ascending order, and compares two of its codes with operating points of the same run.
 
-## Cause
-Newton's method does not converge from the neighbouring code's solution in this circuit. Each block alone (outbuf with ideal sources, refbuf with the string) already needs gmin stepping for its operating point, so this is not the tree.
+## Cause: every DC point is a cold start
+The first inl bench swept the code with `.dc`, and every point needed dynamic gmin stepping, about 1.7 s each.
+We traced it to two things (mismatch sample 1 of tt, codes 8 to 40, schematic netlists).
 
-## Fix
-The bench steps the codes in a transient, one code every 4 us from pulse sources that count in binary, and samples each code 3.8 us after it was set. With a 4 us maximum step the sampled codes were up to 0.3 mV off their operating points, which is 0.08 LSB. With a 0.5 us maximum step and GMIN lowered to 1e-15 they agree within about 50 uV. A sample then takes about 3.5 minutes at tt, well over the plan's 20 s, which the CI time carries.
+- signoff starts ngspice in HSPICE compatibility mode (`ngbehavior=hsa`). In that mode a DC sweep does not start a point from the previous point's solution. It runs the whole operating-point ladder from junction initial guesses at every point. A sweep of a source tied to nothing, so that every point is the same circuit, stepped gmin at every point, and the same sweep in KiCad mode at most once. KiCad mode draws the mismatch differently, so it cannot be used.
+- With the warm start forced (an XSPICE event instance anywhere in the circuit sends the sweep through the event-driven path, which tries Newton from the previous point first), Newton still failed from the neighbouring code's solution at every code change with the default 50 iterations, and at most of them with 300.
+
+We tested the candidate causes one at a time, on warm-started sweeps of codes 8 to 16:
+
+| Change | Result |
+|---|---|
+| GMIN 1e-12 instead of 1e-15 | no change |
+| B-sources on the code pins without the kit buffers | worse, every point fell through to the transient operating point |
+| output buffer's calibration clamps removed (tree and output buffer, ideal VTOP and bias) | no change |
+| tree with its buffers alone, VTOP ideal | converged from the neighbour at every code |
+| output buffer alone, input stepped by one LSB | converged, about 4 iterations a point |
+| tree and output buffer coupled only through ideal unity buffers on TAP and MID | failed |
+| the same with MID from an ideal source | converged |
+
+A code change switches hundreds of transmission gates inside one Newton solve. The intermediate iterates of the tree and string nodes lie far from any solution, and through TAP and the mid tap (which reaches the buffer's pair through its calibration input switches) they throw the nanoamp-biased output buffer out of Newton's reach. Nodesets from an operating point at code 8 on the reference, bias, VTOP, MID and the buffer's first stage removed the gmin stepping near that code (35 iterations a point), but the buffer's first-stage output moves 23 mV from code 8 to 128 and a nodeset only helps within a few millivolts of it, so they cover about 15 codes.
+
+## Fix: a cheaper staircase
+The bench keeps the transient staircase, one code every 4 us with a 0.5 us maximum step, in ascending order, and reads each code at the end of its hold.
+
+- The code sources have 100 ns edges instead of 5 ns, so the step restarts near 10 ns after each edge rather than below 1 ns.
+- TRTOL is 50, so the step grows back after each edge at the simulator's doubling limit. The grid is then set by the edges and the maximum step alone (4,119 points at every corner).
+- Codes 8 to 15 are held 12 us. Within about 50 mV of ground the output buffer settles with a tail near 1 us, and a 4 us hold read code 9 up to 173 uV short of its operating point (tt without mismatch), which made code 9 the worst INL code there.
+
+The same run compares code 128, after the step of every bit, and code 9 with operating points at those codes (`stair_err128_uv`, `stair_err9_uv`).
+
+## Result
+The former bench (5 ns edges, every code held 4 us, TRTOL at its default) and this one ran on the same schematic netlists and seeds, 3 mismatch samples at each of tt, ss_cold, ff_hot and fs_hot, with the output buffer of one earlier revision in both.
+
+| Corner | Former bench, CPU s a sample | This bench, CPU s a sample | INL, former bench (LSB) | INL, this bench (LSB) |
+|---|---|---|---|---|
+| tt | 102.0 | 69.9 | 0.1105 to 0.1152 | 0.1104 to 0.1150 |
+| ss_cold | 122.5 | 85.8 | 0.1147 to 0.1189 | 0.1150 to 0.1187 |
+| ff_hot | 111.6 | 110.2 | 0.1377 to 0.1423 | 0.1342 to 0.1420 |
+| fs_hot | 151.0 | 98.2 | 0.4481 to 0.5143 | 0.4476 to 0.5134 |
+
+Every sample kept its worst code. The machine was shared with other runs, so the CPU times scatter by up to 40% from run to run, and the Newton iteration counts are the steadier measure: 24,100 to 25,400 a sample before, 17,200 to 18,200 now (27% fewer).
+At the 2.9 ms an iteration of a quiet machine that is about 55 s a sample, against the 40 s wanted, and the tt run without mismatch took 51.5 CPU s against 67.4 s for the former bench.
+`stair_err128_uv` stayed within 36 uV and `stair_err9_uv` within 1 uV in all twelve samples.
+
+The staircase is now bound by its grid, about 17 points a code, most of them the doubling of the step from about 10 ns after each edge back to 0.5 us, which the output's settling over about 3 us needs.
+A larger cut needs the DC sweep, which needs a warm start: either ngspice outside HSPICE compatibility mode or a deck that moves the output buffer's nodesets with the code.
