@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture plan was reviewed before any design work, by reading and hand calculation from the kit's model cards.
-A second reading of the plan against the specification added DR8 and DR9.
+A second reading of the plan against the specification added DR8 and DR9, and a review of the first landing, with its benches run at the crossings of the operating ranges, added DR10 to DR13.
 Each line gives the failing case, its severity, the fix taken into the design, and the bench figure or run that covers it.
 
 .. list-table::
@@ -52,10 +52,30 @@ Each line gives the failing case, its severity, the fix taken into the design, a
    * - DR8
      - The system bench took the final value of OUT and VREF from a short hold of code 240 just past 2 ms. A reference still drifting at ss_cold would then pass startup and startup_ref against a value that it had not reached.
      - serious
-     - The final VREF and OUT come from an operating point of the same netlist at the same corner, code and final TRIM, and both start-up times are measured against those values.
+     - The code-240 hold lasts to 2.2 ms, and both start-up times are measured against final values that are proven settled. An operating point of a second deck served first, and DR11 replaced it with the end of the same run.
      - ``system.t_vref_ms``, ``system.t_ready_ms``, with ``system.vref_final_v`` and ``system.out_final_v`` printed beside them.
    * - DR9
      - The INL row binds the extracted string, but nothing in the plan put the extracted dac_core into the inl bench, so the row could pass on the schematic string alone.
      - serious
      - Once dac_core is drawn, its layout key goes into the models configuration, so the inl bench simulates the extracted netlist with resistor mismatch active, and signoff fails the row if that netlist is missing.
-     - Row inl on the extracted core. The drawn core is not built yet and stands in the pending list with this rule.
+     - Row inl on the extracted core, with dac_core's ``layout`` key in the models configuration and its own configuration of kind analog (row core_inl, DRC, LVS, extraction).
+   * - DR10
+     - At fs, 1.98 V, 70 C with low R and C the output buffer's pair kept only 0.102 V of VSD at code 8 (3.5 UT), its loop gain there fell to about 10, and INL reached 0.514 LSB in one of three runs. The kit's fs set lowers the pfet_01v8_lvt threshold more than ff does while it raises the nfet_01v8_lvt one, so the pair's VSG falls while its drains rise.
+     - fatal
+     - The first-stage load went to W 80 L 4 and the output device to W 432 L 1, which lowers both drains, and the pair to L 8, which raises its VSG. The case is a corner of the project's own configuration (fs_hot), where every row without its own corners runs too.
+     - Row inl_fs_hot (20 runs) and row pair_headroom (``inl.pair_vsd_ut`` at least 5 at every corner, 20 runs); ``inl.loop_gain_8`` printed; the crossing runs of ``make crossings``.
+   * - DR11
+     - The system bench took its final VREF and OUT from a second deck, whose netlist differs from the transient's, so under mismatch it drew other devices and read start-up as not settled in 2 of 3 runs at the crossings.
+     - serious
+     - The final values, VTOP and the reference current come from the last 20 us of the code-240 hold of the same run. The change of VREF and OUT over the 300 us before narrows each start-up band.
+     - Rows startup_mismatch and startup_ref_mismatch (3 runs at tt), rows final_out_drift and final_vref_drift at every corner.
+   * - DR12
+     - An INL sample took 86 CPU-seconds on average, two thirds of the CI's CPU, and the extracted core, the fs_hot row and the model's runs all add INL runs.
+     - serious
+     - The staircase keeps its ascending order with 100 ns code edges, a larger truncation tolerance and a longer hold of the lowest codes. The same run compares the staircase with operating points at code 128, after its largest step, and at code 9. The 40 s budget is still missed on the extracted core, which the pending list records with its attempts.
+     - Rows stair_code128 and stair_code9 (within 50 uV in every run); the CI's time and CPU-minutes in the README.
+   * - DR13
+     - The output buffer's phase margin was 59.4 degrees at ff_hot and 57.7 to 58.4 degrees at hot crossings, the thinnest binding margin.
+     - minor
+     - The Miller capacitor went from about 4 pF to about 6 pF. loop_out gives 74.5 degrees or more at every corner and crossing, with the code step settled within 10.6 us and the calibrated offset within 0.77 mV.
+     - Row pm_outbuf at every corner, and loop_out at the crossings.

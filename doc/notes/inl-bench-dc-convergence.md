@@ -48,3 +48,21 @@ At the 2.9 ms an iteration of a quiet machine that is about 55 s a sample, again
 
 The staircase is now bound by its grid, about 17 points a code, most of them the doubling of the step from about 10 ns after each edge back to 0.5 us, which the output's settling over about 3 us needs.
 A larger cut needs the DC sweep, which needs a warm start: either ngspice outside HSPICE compatibility mode or a deck that moves the output buffer's nodesets with the code.
+
+## On the extracted core
+With dac_core drawn, every bench simulates its extraction, which adds 7,349 wiring capacitors to the 1,036 tree and string devices.
+We ran the staircase directly in ngspice on the netlists that `signoff sim` wrote at tt without mismatch, with `rusage all`, one at a time beside other runs:
+
+| Run | Transient iterations | Load time (s) | Factor time (s) | CPU (s) |
+|---|---|---|---|---|
+| schematic string and tree | 15,470 | 42.4 | 5.2 | 64 |
+| extracted core | 19,346 | 81.2 | 19.6 | 130 |
+
+Device evaluation still dominates, and the extraction costs both more iterations and more time each.
+Three further attempts on the extracted core did not reach the 40 s budget:
+
+- Coupling capacitors lumped to ground (each replaced by one to ground from either net) took 148 s against 151 s for the same run as extracted, so the coupling terms are not the cost.
+- `bypass=1` skips the evaluation of devices whose terminals did not move, which is most of the tree. It cut the load time but read code 128 400 mV away from its operating point (`stair_err128_uv`), so it cannot be used.
+- A maximum step of 1 us or 2 us in place of 0.5 us cut the iterations by 13% or 18%, and moved the staircase by up to 28 uV or 49 uV against the 0.5 us run (code 229 and 224). The gain is too small for that loss.
+
+The bench stays as above, at about 130 CPU-seconds a sample on the extracted core, and the miss is listed in the pending list.
