@@ -24,59 +24,80 @@ It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
 
 ## Results
 
-Every figure below is from the schematic netlists, with junction areas and estimated wire loads; no block is drawn yet.
-The rows come from the `signoff run signoff/anistringdac.toml` inside `.ci/run` on a clean clone on 2026-12-25, which ended SIGNOFF OPEN, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C).
+dac_core (the string and its tree) is drawn by `layout/dac_core.py`, and every bench simulates its Magic extraction with resistor mismatch active.
+The other blocks are schematic netlists with junction areas and estimated wire loads.
+The rows come from `.ci/run` on a clean clone on 2026-12-25, whose `signoff run signoff/anistringdac.toml` ended SIGNOFF OPEN and whose `signoff run signoff/dac_core.toml` ended SIGNOFF PASS.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and the project's fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C).
 The worst figure over corners, supplies and mismatch samples is given with where it occurred.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| endpoint INL, codes 8 to 247, 20 mismatch runs per corner | at most 0.5 LSB | 0.150 LSB | ff_hot sample 8 | met |
-| whole circuit, endpoint error at 8, 64, 128, 192, 247, tt | at most 0.5 LSB | 0.063 LSB | tt | met |
-| whole circuit, endpoint error, every corner | at most 0.5 LSB | 0.094 LSB | ff_hot | met |
+| endpoint INL, codes 8 to 247, 20 mismatch runs per corner | at most 0.5 LSB | 0.110 LSB | ff_hot sample 17 | met |
+| whole circuit, endpoint error at 8, 64, 128, 192, 247, tt | at most 0.5 LSB | 0.028 LSB | tt | met |
+| whole circuit, endpoint error, every corner | at most 0.5 LSB | 0.034 LSB | ss_cold | met |
 | supply ramp to READY and OUT within 1 LSB | at most 2 ms | 1.165 ms | ss_cold | met |
 | supply ramp to VREF within 1/256 | at most 2 ms | 0.458 ms | ss_cold | met |
-| offset after calibration, 20 mismatch runs per corner | within 1.5 mV | 0.796 mV | ss_cold sample 13 | met |
-| offset before trim (printed beside it) | none | -2.54 to 1.61 mV | | stretch |
-| full-scale box TC, 0 to 70 C, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 136.8 ppm/C | ff_hot, 1.98 V | met |
-| full-scale line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.694 %/V | ff_hot | missed, stretch |
-| code step 16 to 240 into 10 pF, to 0.5 LSB | at most 20 us | 6.72 us | tt | met |
-| reference buffer phase margin, string load | at least 55 deg | 70.2 deg | ff_hot | met |
-| output buffer phase margin, 10 pF, codes 8, 128, 247 | at least 55 deg | 59.4 deg | ff_hot | met |
+| offset after calibration, 20 mismatch runs per corner | within 1.5 mV | 0.771 mV | ss_cold sample 13 | met |
+| offset before trim (printed beside it) | none | -2.65 to 1.49 mV | | stretch |
+| full-scale box TC, 0 to 70 C, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 226.6 ppm/C | fs_hot, 1.62 V | met |
+| full-scale line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.916 %/V | fs_hot | missed, stretch |
+| code step 16 to 240 into 10 pF, to 0.5 LSB | at most 20 us | 8.70 us | ss_cold | met |
+| reference buffer phase margin, string load | at least 55 deg | 68.6 deg | ff_hot | met |
+| output buffer phase margin, 10 pF, codes 8, 128, 247 | at least 55 deg | 76.6 deg | fs_hot | met |
 | supply current after ready, tt | at most 20 uA | 8.51 uA | tt | met |
-| full-scale output noise, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 345 uVrms | ss_cold | met, stretch |
+| full-scale output noise, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 343 uVrms | ss_cold | met, stretch |
 | model, logic bench, reset test, flow rows | | | | not built yet, in `signoff/pending` |
+
+The project's own rows in the same run:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| endpoint INL at fs_hot, 20 mismatch runs | at most 0.5 LSB | 0.108 LSB | fs_hot sample 17 | met |
+| output buffer pair VSD at code 8, 20 runs per corner | at least 5 kT/q | 7.29 kT/q | fs_hot sample 14 | met |
+| INL staircase against an operating point at code 128 | within 50 uV | 17.4 uV | ss_cold sample 14 | met |
+| INL staircase against an operating point at code 9 | within 50 uV | 5.6 uV | ss_cold sample 14 | met |
+| supply ramp to READY and OUT within 1 LSB, 3 mismatch runs at tt | at most 2 ms | 1.165 ms | tt sample 2 | met |
+| supply ramp to VREF within 1/256, 3 mismatch runs at tt | at most 2 ms | 0.372 ms | tt sample 1 | met |
+| change of OUT and of VREF over the last 300 us before the code sequence | at most 100 uV | 0 uV | every corner | met |
+| core_inl of `signoff/dac_core.toml`, the drawn core alone, VTOP 1.04 V | at most 0.5 LSB | 8.9e-4 LSB | ff_hot | met |
 
 Other figures of the same run:
 
-| Figure | tt | ss_cold | ff_hot | Bench figure |
-|---|---|---|---|---|
-| VREF | 0.572 V | 0.492 V | 0.671 V | `system.vref_final_v` |
-| VTOP (full span) | 0.900 V | 0.774 V | 1.055 V | `system.vtop_final_v` |
-| reference current | 19.8 nA | 0.13 nA | 1.64 uA | `system.iref_na` |
-| supply current after ready | 8.51 uA | 6.99 uA | 12.3 uA | `system.iq_ua` |
-| final TRIM, nominal netlist | 15 | 15 | 16 | `system.trim` |
-| minimum supply, line regulation within 0.5 %/V | 1.28 V | 1.16 V | not reached | `linereg.vdd_min_v` |
+| Figure | tt | ss_cold | ff_hot | fs_hot | Bench figure |
+|---|---|---|---|---|---|
+| VREF | 0.572 V | 0.492 V | 0.671 V | 0.691 V | `system.vref_final_v` |
+| VTOP (full span) | 0.900 V | 0.774 V | 1.055 V | 1.086 V | `system.vtop_final_v` |
+| reference current | 19.8 nA | 0.13 nA | 1.64 uA | 3.82 uA | `system.iref_na` |
+| supply current after ready | 8.51 uA | 6.98 uA | 12.4 uA | 14.4 uA | `system.iq_ua` |
+| final TRIM, nominal netlist | 15 | 15 | 15 | 15 | `system.trim` |
+| minimum supply, line regulation within 0.5 %/V | 1.30 V | 1.26 V | not reached | not reached | `linereg.vdd_min_v` |
+| loop gain at code 8, sample 1 | 90 | 81 | 90 | 68 | `inl.loop_gain_8` |
 
+The drawn core is 193.0 um by 358.8 um, 69,241 um2 (`dac_core.area_um2` from lvs), with 6.7 pF of extracted wiring capacitance (`doc/notes/dac_core-layout.md`).
 The reference gives 0.572 V at tt rather than the 0.5 V first planned, and refbuf's divider (11 units, tapped 7 up) sets the span to 0.900 V from it.
-The span follows VREF over process, from 0.774 V at ss_cold to 1.055 V at ff_hot.
-The notes in `doc/notes/` give the block-level figures, each with the bench that made it.
+The span follows VREF over process, from 0.774 V at ss_cold to 1.086 V at fs_hot.
+The notes in `doc/notes/` give the block-level figures, each with the bench that made it, and `doc/notes/crossings.md` the runs at the crossings of the operating ranges.
 
-That run of `.ci/run` took 23 minutes on 8 cores: 18 minutes in the spec rows, most of it in the 60 INL samples of about 3.5 CPU-minutes each, and 1 minute in the planted faults.
+That run of `.ci/run` took 45 minutes on 8 cores and 314 CPU-minutes (time's user figure): 39 minutes in the rows of `signoff/anistringdac.toml`, 3.4 minutes in its planted faults and 3 minutes in `signoff/dac_core.toml`.
+The 80 INL samples took most of it, 131 to 184 s each on the extracted core with all 8 cores busy, and the 7 whole-circuit runs 209 to 247 s each.
+This is over the project's budgets of 30 minutes on 8 cores, 180 CPU-minutes and 40 CPU-seconds an INL sample, and a 2-core machine would need about 160 minutes. The pending list carries the miss with the attempts made so far.
 
 ## Planted faults
 
-`signoff run` plants each fault in a copy of the project and requires the row named to fail there.
+`signoff run` plants each fault in a copy of the project and requires the check named to fail there.
 
-| Patch | Slip | Row that catches it |
+| Patch | Slip | Check that catches it |
 |---|---|---|
-| `tests/faults/outbuf_nulling_resistor_short.patch` | the Miller nulling resistor typed at a tenth of its length | pm_outbuf |
-| `tests/faults/cal_ctrl_search_sense.patch` | the trim search keeps a bit on the wrong level of DIG | offset_cal |
+| `tests/faults/outbuf_miller_cap_decimal.patch` | the Miller capacitor typed as 5.5 um square instead of 55 um | row pm_outbuf |
+| `tests/faults/outbuf_nulling_resistor_short.patch` | the Miller nulling resistor typed at a tenth of its length | none since the 6 pF Miller capacitor (59.5 degrees left at fs_hot); kept as a listed miss in `signoff/pending` |
+| `tests/faults/cal_ctrl_search_sense.patch` | the trim search keeps a bit on the wrong level of DIG | row offset_cal |
+| `tests/faults/dac_core_tap_strap_neighbour.patch` | the strap of each string row's first tap lands on the row's second unit | lvs of `signoff/dac_core.toml` |
 
-A circuit fault that moves a figure of the model and a layout fault come with the model and the drawn core.
+A circuit fault that moves a figure of the model comes with the model.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog, Yosys and the SKY130 kit in `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout and the SKY130 kit in `$PDK_ROOT`. gdstk and numpy come from `requirements.txt`.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Run the whole circuit at the typical corner (supply ramp, calibration, code sequence):
@@ -87,16 +108,21 @@ Run the tests, which is what `.ci/run` calls after installing what it needs:
 
     make ci
 
-`make ci` rebuilds the generated views and checks that they equal the committed ones, runs the Python tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make ci` draws the core, rebuilds the generated views and checks that they equal the committed ones, runs the Python tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+Run each block's shortest bench at the eight crossings of the operating ranges, outside CI (`doc/notes/crossings.md` holds the last figures):
+
+    make crossings
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block, the top level `anistringdac.sp`, and `dac_core.py`, which writes `dac_core.sp` |
+| `layout/` | `dac_core.py`, the gdstk script that draws the core into `build/gds/dac_core.gds`, and `plot.py`, which renders `doc/dac_core_layout.png` from it |
 | `rtl/` | `cal_ctrl.sv`, the start-up sequencer and trim search |
 | `benches/` | ngspice decks, and the system bench's script |
 | `anistringdac/` | device tables (`tables.py` writes `tables/*.csv` from ngspice sweeps) and the measurements (`measure.py`) |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
+| `signoff/` | the configurations (`anistringdac.toml` of kind models, `dac_core.toml` of kind analog for the drawn core), the copies of the locked limits, and the pending list |
 | `tests/` | Python tests, with their inputs in `tests/cases/` |
-| `doc/` | the design review (`design_review.rst`) and the notes on design failures (`notes/`) |
+| `doc/` | the design review (`design_review.rst`), the notes on design failures and on the crossing runs (`notes/`), and the layout plot |

@@ -59,10 +59,13 @@ We ran the staircase directly in ngspice on the netlists that `signoff sim` wrot
 | extracted core | 19,346 | 81.2 | 19.6 | 130 |
 
 Device evaluation still dominates, and the extraction costs both more iterations and more time each.
-Three further attempts on the extracted core did not reach the 40 s budget:
+Further attempts on the extracted core did not reach the 40 s budget:
 
-- Coupling capacitors lumped to ground (each replaced by one to ground from either net) took 148 s against 151 s for the same run as extracted, so the coupling terms are not the cost.
+- Coupling capacitors lumped to ground (each replaced by one to ground from either net) took 148 s against 151 s for the same run as extracted.
+  Merging every wiring capacitor into one to ground per net (528 in all) took 94 s against 130 s for the extracted run of the table, with the load and factor times at 62.6 s and 8.7 s and still 19,073 iterations.
+  That is a third off at best, at the cost of the coupling between code lines and tree that the settle and system benches should see, so it was not taken.
 - `bypass=1` skips the evaluation of devices whose terminals did not move, which is most of the tree. It cut the load time but read code 128 400 mV away from its operating point (`stair_err128_uv`), so it cannot be used.
 - A maximum step of 1 us or 2 us in place of 0.5 us cut the iterations by 13% or 18%, and moved the staircase by up to 28 uV or 49 uV against the 0.5 us run (code 229 and 224). The gain is too small for that loss.
 
-The bench stays as above, at about 130 CPU-seconds a sample on the extracted core, and the miss is listed in the pending list.
+The bench stays as above. In CI, with all 8 cores busy, a sample took 131 to 184 s on the extracted core, and the miss is listed in the pending list.
+The remaining way is a DC method that starts each code from its neighbour, which needs the output buffer kept within Newton's reach while the tree switches.
