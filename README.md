@@ -26,7 +26,7 @@ It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
 
 dac_core (the string and its tree) is drawn by `layout/dac_core.py`, and every bench simulates its Magic extraction with resistor mismatch active.
 The other blocks are schematic netlists with junction areas and estimated wire loads.
-The rows come from `.ci/run` on a clean clone on 2026-12-25, whose `signoff run signoff/anistringdac.toml` ended SIGNOFF OPEN and whose `signoff run signoff/dac_core.toml` ended SIGNOFF PASS.
+The rows come from `.ci/run` on a clean clone of a97ae13 on 2026-12-25, whose `signoff run signoff/anistringdac.toml` ended SIGNOFF OPEN and whose `signoff run signoff/dac_core.toml` ended SIGNOFF PASS.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and the project's fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C).
 The worst figure over corners, supplies and mismatch samples is given with where it occurred.
 
