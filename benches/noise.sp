@@ -15,6 +15,7 @@ setplot noise2
 let noise_uvrms = onoise_total * 1e6
 print noise_uvrms
 setplot noise1
+wrdata noise.txt onoise_spectrum
 let density_1k = onoise_spectrum[60]
 print density_1k
 .endc
