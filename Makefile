@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/anistringdac.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: build rtl layout tables netlists test ci main signoff crossings clean
+.PHONY: build rtl layout tables netlists test ci main signoff crossings model-records plots clean
 
 build: rtl layout netlists tables
 
@@ -47,6 +47,16 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc,fs_hot_lv,fs_cold,
 crossings: build
 	signoff sim benches/crossings.toml vref_ramp bias_dc refbuf_dc core_dc outbuf_dc digitizer_dc loop_ref loop_out \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# The model's INL and calibrated-offset distributions at every corner, outside CI.
+RECORD_CORNERS := tt,ss_cold,ff_hot,fs_hot
+model-records: build
+	signoff sim benches/model_records.toml model_blocks --corner $(RECORD_CORNERS) --samples 20 -j $(JOBS) --out build/model_records
+	$(PYTHON) -m anistringdac.model records build/model_records/spec/model_blocks > doc/model_records.md
+
+# The datasheet's plots from the last signoff run.
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 anistringdac output buffer loop gain into 10 pF at codes 8, 128 and 247
 .include ../ip/anistringdac.sp
 .include fixed_levels.inc
+.option klu
 
 vdd vdd 0 {vdd}
 
@@ -29,6 +30,7 @@ foreach c 8 128 247
   let loop = -v(out$c) / v(fb$c)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
+  wrdata loop_out_{$c}.txt loop_db loop_phase
   meas ac crossing when loop_db=0 fall=1
   meas ac phase_at find loop_phase at=crossing
   let margin = 180 + phase_at

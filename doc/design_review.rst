@@ -79,3 +79,28 @@ Each line gives the failing case, its severity, the fix taken into the design, a
      - minor
      - The Miller capacitor went from about 4 pF to about 6 pF. loop_out gives 74.5 degrees or more at every corner and crossing, with the code step settled within 10.6 us and the calibrated offset within 0.77 mV.
      - Row pm_outbuf at every corner, and loop_out at the crossings.
+   * - R1
+     - An INL staircase in Gray order jumps 128 codes on CODE7 alone and reads the next code about 0.5 LSB short after 3.8 us, which a check at code 8 cannot see.
+     - serious
+     - The staircase keeps its ascending order, and the same run compares it with operating points at code 128, after its largest step, and at code 9.
+     - Rows stair_code128 and stair_code9 at every corner, 20 runs each.
+   * - R2
+     - Row model_agree's band of 0.15 LSB passes a model that predicts zero or twice the truth, because one run's RMS INL is a few hundredths of an LSB.
+     - serious
+     - The model bench also prints the transistor RMS INL over the model's expected RMS INL, and a project row holds its mean over the 20 runs at tt within 0.75 to 1.33.
+     - Row model_ratio (``model.inl_rms_ratio``) beside row model_agree.
+   * - R3
+     - 40 CPU-seconds for an INL sample at tt and 30 minutes on 8 cores still allow about 183 CPU-minutes, over 100 minutes on 2 cores.
+     - serious
+     - The mean INL sample at every corner and 180 CPU-minutes for the whole CI are the budgets, recorded with each full CI run.
+     - The README's CI figures; the misses stand in the pending list with their attempts.
+   * - R4
+     - Halving the trim unit may still pass offset_cal, and no row bounds the trim step.
+     - serious
+     - A project row holds ``outbuf_cal.trim_step_mv`` within the plan's 0.6 to 1.0 mV at the three locked corners, and a planted fault types the trim units at half their length.
+     - Row trim_step and fault outbuf_trim_unit_half_length (1.76 to 1.98 mV under the fault).
+   * - R5
+     - A project corner runs every locked row without its own corners list there too, which the plan denied.
+     - minor
+     - The plan's verification notes were corrected, and the fs_hot corner's runs are counted in the CPU budget.
+     - The README's CI figures.

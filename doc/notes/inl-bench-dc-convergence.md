@@ -69,3 +69,26 @@ Further attempts on the extracted core did not reach the 40 s budget:
 
 The bench stays as above. In CI, with all 8 cores busy, a sample took 131 to 184 s on the extracted core, and the miss is listed in the pending list.
 The remaining way is a DC method that starts each code from its neighbour, which needs the output buffer kept within Newton's reach while the tree switches.
+
+## Further attempts on the extracted core
+We tried five more changes on the deck that `signoff sim` wrote at tt, mismatch sample 1, run by hand in ngspice one at a time beside other work.
+Each staircase was compared code by code with the bench as it stands (19,395 transient iterations, 97 CPU s in this series).
+
+| Change | Iterations | CPU (s) | Largest change of a code against the bench | stair_err128_uv |
+|---|---|---|---|---|
+| Gear integration, maximum step 2 us | 14,194 | 85 | 267 uV at code 193 | 63 |
+| Gear integration, maximum step 1 us | 15,002 | 87 | 119 uV at code 177 | 40 |
+| code edges from behavioural sources, which set no breakpoints, 100 ns ramps | 18,505 | 97 | 2.5 mV at code 39 | not read |
+| bypass on in the transient, off for the operating points | 19,488 | 160 | 63 uV at code 8 | 399,264 |
+| code edges 1 us long in place of 100 ns | 16,682 | 97 | 23 uV at code 16 | -2.0 |
+
+- Gear integration damps the fast modes that the trapezoidal rule keeps ringing at a large step, but at a step near the buffer's time constant it also slows the decay that the staircase reads, so the larger step moved the staircase too far.
+- Without breakpoints the step stays at its maximum through each code edge, and the trapezoidal rule leaves the tree's fast modes ringing at that step.
+- Bypass did not cut the iterations and made each one dearer here, and its staircase moved.
+- The 1 us edges cut the time points by a quarter but the iterations by only 14%, which the CPU time of a shared machine did not show.
+
+A DC sweep that starts each code from its neighbour was tried again with the code pins driven from one swept source through behavioural ramps, so that every code change is spread over several sweep points, and with an event-driven instance in the deck to force the warm start.
+The first operating point failed through every gmin and source step and fell back to a transient operating point, both with smooth ramps (floor functions) and with piecewise-linear ones, and with or without the forced warm start.
+The same circuit with its code pins on plain voltage sources converged in 4.5 CPU s, so the behavioural sources on the code pins were the cause, and a DC method stays out of reach in this deck.
+
+The bench is unchanged. With the model's 20 transistor INL runs added, 100 INL samples of about 140 CPU s each are now most of the CI's CPU.
