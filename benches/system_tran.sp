@@ -84,6 +84,6 @@ meas tran out192 avg v(out) from=2.355m to=2.36m
 meas tran out247 avg v(out) from=2.395m to=2.4m
 
 set wr_singlescale
-wrdata startup.txt v(xdut.xdac.vref) v(out) v(ready)
+wrdata startup.txt v(xdut.xdac.vref) v(out) v(ready) v(vdd)
 .endc
 .end
