@@ -208,7 +208,7 @@ def records(folder, draws, seed):
              "| Corner | Block runs | Unit sigma | Untrimmed offset | Trim step | Model runs | RMS INL, mean | Worst INL, median "
              "| Worst INL, 99.9th percentile | Calibrated offset, sigma | Calibrated offset, largest |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for corner, files in corners.items():
+    for corner, files in sorted(corners.items(), key=lambda item: (item[0] != "tt", item[0])):
         parameters, runs = pooled(files)
         rms_lsb, worst_lsb = inl_draws(parameters, draws, seed)
         offsets = calibrated_offsets_mv(parameters, draws, seed)
