@@ -86,6 +86,9 @@ Each staircase was compared code by code with the bench as it stands (19,395 tra
 - Without breakpoints the step stays at its maximum through each code edge, and the trapezoidal rule leaves the tree's fast modes ringing at that step.
 - Bypass did not cut the iterations and made each one dearer here, and its staircase moved.
 - The 1 us edges cut the time points by a quarter but the iterations by only 14%, which the CPU time of a shared machine did not show.
+  Run under `signoff sim` at ss_cold and fs_hot, mismatch samples 1 and 2, they read code 96 of ss_cold sample 2 449 uV away from the bench as it stands (INL 0.104 LSB against 0.066 LSB), while stair_err128_uv stayed within 26 uV.
+  A slow edge lets the kit buffers of rising and falling bits switch tens of nanoseconds apart, so a carry passes through far codes, and the larger glitch outlasts the shorter hold.
+  The operating-point checks at codes 128 and 9 do not see such a code, so the edges stay at 100 ns.
 
 A DC sweep that starts each code from its neighbour was tried again with the code pins driven from one swept source through behavioural ramps, so that every code change is spread over several sweep points, and with an event-driven instance in the deck to force the warm start.
 The first operating point failed through every gmin and source step and fell back to a transient operating point, both with smooth ramps (floor functions) and with piecewise-linear ones, and with or without the forced warm start.
