@@ -11,8 +11,8 @@ class BadInput(ValueError):
     pass
 
 
-def read_columns(path, pairs=1):
-    """The x column and the y of each pair from a wrdata file, which repeats x before every y."""
+def read_table(path, columns):
+    """Every row of a whitespace table of finite numbers with the given number of columns."""
     path = Path(path)
     if not path.is_file():
         raise BadInput(f"{path}: no such file")
@@ -20,10 +20,16 @@ def read_columns(path, pairs=1):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BadInput(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * pairs:
-        raise BadInput(f"{path}: expected at least 2 rows of {2 * pairs} columns, found {data.shape}")
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise BadInput(f"{path}: expected at least 2 rows of {columns} columns, found {data.shape}")
     if not np.all(np.isfinite(data)):
         raise BadInput(f"{path}: holds a value that is not a finite number")
+    return data
+
+
+def read_columns(path, pairs=1):
+    """The x column and the y of each pair from a wrdata file, which repeats x before every y."""
+    data = read_table(path, 2 * pairs)
     return data[:, 0], [data[:, 2 * index + 1] for index in range(pairs)]
 
 

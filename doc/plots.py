@@ -23,6 +23,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "fs_hot": "tab:orange"}
 SUPPLIES = {"1.62": ":", "1.8": "-", "1.98": "--"}
 LOOP_CODES = [8, 128, 247]
+RUN_LABEL = None
 
 
 class Missing(measure.BadInput):
@@ -51,23 +52,8 @@ def run_folder(build, bench, name):
     return folder
 
 
-def table(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise Missing(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise measure.BadInput(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != columns:
-        raise measure.BadInput(f"{path}: expected at least 2 rows of {columns} columns, found {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise measure.BadInput(f"{path}: holds a value that is not a finite number")
-    return data
-
-
 def finish(figure, name, build):
-    figure.text(0.99, 0.01, f"run folder {shown(build)}", ha="right", va="bottom", fontsize=7, color="grey")
+    figure.text(0.99, 0.01, RUN_LABEL or f"run folder {shown(build)}", ha="right", va="bottom", fontsize=7, color="grey")
     OUT.mkdir(parents=True, exist_ok=True)
     path = OUT / name
     figure.savefig(path, dpi=100)
@@ -114,7 +100,7 @@ def inl(build):
 # START-UP AT TT
 def startup(build):
     folder = run_folder(build, "system", "tt")
-    data = table(folder / "startup.txt", 5)
+    data = measure.read_table(folder / "startup.txt", 5)
     ms = data[:, 0] * 1e3
     t_ready = measure.read_figure(folder / "command.log", "t_ready_ms")
     t_vref = measure.read_figure(folder / "command.log", "t_vref_ms")
@@ -199,7 +185,10 @@ def main(argv=None):
     parser.add_argument("build", nargs="?", default="build/signoff/anistringdac")
     parser.add_argument("--startup", help="build folder of the system run, if not the first")
     parser.add_argument("--loop", help="build folder of the loop_out run, if not the first")
+    parser.add_argument("--label", help="names the run in each plot's footer in place of its folder")
     args = parser.parse_args(argv)
+    global RUN_LABEL
+    RUN_LABEL = args.label
 
     try:
         inl(args.build)

@@ -26,7 +26,8 @@ It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
 
 dac_core (the string and its tree) is drawn by `layout/dac_core.py`, and every bench simulates its Magic extraction with resistor mismatch active.
 The other blocks are schematic netlists with junction areas and estimated wire loads.
-The rows come from `.ci/run` on a clean clone of a97ae13 on 2026-12-25, whose `signoff run signoff/anistringdac.toml` ended SIGNOFF OPEN and whose `signoff run signoff/dac_core.toml` ended SIGNOFF PASS.
+The rows come from `.ci/run` on a clean clone of 53456db on 2026-12-25, in which `signoff run signoff/anistringdac.toml` and `signoff run signoff/dac_core.toml` both ended SIGNOFF PASS.
+The datasheet (`doc/datasheet.md`) gives the same rows with the model's records, the start-up timing, the area and the main curves.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and the project's fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C).
 The worst figure over corners, supplies and mismatch samples is given with where it occurred.
 
@@ -46,7 +47,12 @@ The worst figure over corners, supplies and mismatch samples is given with where
 | output buffer phase margin, 10 pF, codes 8, 128, 247 | at least 55 deg | 76.6 deg | fs_hot | met |
 | supply current after ready, tt | at most 20 uA | 8.51 uA | tt | met |
 | full-scale output noise, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 343 uVrms | ss_cold | met, stretch |
-| model, logic bench, reset test, flow rows | | | | not built yet, in `signoff/pending` |
+| model RMS INL less transistor RMS INL, mean of 20 runs at tt | within 0.15 LSB | 0.0037 LSB | tt | met |
+| failures of the self-checking logic bench (395 cases) | 0 | 0 | RTL | met |
+| unknown outputs after reset in Icarus (17 starts) | 0 | 0 | RTL | met |
+| violations left by the stock OpenROAD flow | 0 | 0 | flow | met |
+| worst setup or hold slack, slow corner, 5% derate | at least 0 ns | 0.144 ns | ss, 1.60 V, 100 C | met |
+| worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.070 ns | ff, 1.95 V, -40 C | met |
 
 The project's own rows in the same run:
 
@@ -59,6 +65,9 @@ The project's own rows in the same run:
 | supply ramp to READY and OUT within 1 LSB, 3 mismatch runs at tt | at most 2 ms | 1.165 ms | tt sample 2 | met |
 | supply ramp to VREF within 1/256, 3 mismatch runs at tt | at most 2 ms | 0.372 ms | tt sample 1 | met |
 | change of OUT and of VREF over the last 300 us before the code sequence | at most 100 uV | 0 uV | every corner | met |
+| output buffer phase margin with DR13's 10 degrees over 55 | at least 65 deg | 76.6 deg | fs_hot | met |
+| transistor RMS INL over the model's expected RMS INL, mean of 20 runs at tt | 0.75 to 1.33 | 0.910 | tt | met |
+| output buffer trim step at mid scale, no mismatch | 0.6 to 1.0 mV | 0.868 mV | ff_hot (0.835 mV at least) | met |
 | core_inl of `signoff/dac_core.toml`, the drawn core alone, VTOP 1.04 V | at most 0.5 LSB | 8.9e-4 LSB | ff_hot | met |
 
 Other figures of the same run:
@@ -78,9 +87,11 @@ The reference gives 0.572 V at tt rather than the 0.5 V first planned, and refbu
 The span follows VREF over process, from 0.774 V at ss_cold to 1.086 V at fs_hot.
 The notes in `doc/notes/` give the block-level figures, each with the bench that made it, and `doc/notes/crossings.md` the runs at the crossings of the operating ranges.
 
-That run of `.ci/run` took 45 minutes on 8 cores and 314 CPU-minutes (time's user figure): 39 minutes in the rows of `signoff/anistringdac.toml`, 3.4 minutes in its planted faults and 3 minutes in `signoff/dac_core.toml`.
-The 80 INL samples took most of it, 131 to 184 s each on the extracted core with all 8 cores busy, and the 7 whole-circuit runs 209 to 247 s each.
-This is over the project's budgets of 30 minutes on 8 cores, 180 CPU-minutes and 40 CPU-seconds an INL sample, and a 2-core machine would need about 160 minutes. The pending list carries the miss with the attempts made so far.
+That run of `.ci/run` took 50.5 minutes on 8 cores and 363 CPU-minutes (time's user figure).
+The 80 INL samples took 111 to 203 s each on the extracted core with all 8 cores busy (mean 169 s), and the 20 runs of the model bench 154 to 196 s each, of which 128 to 151 s is their own transistor INL run.
+Together these are 283 of the 363 CPU-minutes. The 7 whole-circuit runs took 157 to 275 s each, and the planted faults 42 s.
+This is over the project's budgets of 30 minutes on 8 cores, 180 CPU-minutes and 40 CPU-seconds an INL sample, and a 2-core machine would need about 180 minutes, over CI's 120.
+The pending list carries the miss, and `doc/notes/inl-bench-dc-convergence.md` the attempts made on the INL bench so far.
 
 ## Planted faults
 
@@ -89,15 +100,14 @@ This is over the project's budgets of 30 minutes on 8 cores, 180 CPU-minutes and
 | Patch | Slip | Check that catches it |
 |---|---|---|
 | `tests/faults/outbuf_miller_cap_decimal.patch` | the Miller capacitor typed as 5.5 um square instead of 55 um | row pm_outbuf |
-| `tests/faults/outbuf_nulling_resistor_short.patch` | the Miller nulling resistor typed at a tenth of its length | none since the 6 pF Miller capacitor (59.5 degrees left at fs_hot); kept as a listed miss in `signoff/pending` |
-| `tests/faults/cal_ctrl_search_sense.patch` | the trim search keeps a bit on the wrong level of DIG | row offset_cal |
+| `tests/faults/outbuf_nulling_resistor_short.patch` | the Miller nulling resistor typed at a tenth of its length (59.5 degrees left at fs_hot) | row pm_outbuf_margin |
+| `tests/faults/outbuf_trim_unit_half_length.patch` | the trim unit sources typed at half their length (trim step 1.76 to 1.98 mV), which moves the model's trim step | row trim_step |
+| `tests/faults/cal_ctrl_search_sense.patch` | the trim search keeps a bit on the wrong level of DIG | row logic_bench |
 | `tests/faults/dac_core_tap_strap_neighbour.patch` | the strap of each string row's first tap lands on the row's second unit | lvs of `signoff/dac_core.toml` |
-
-A circuit fault that moves a figure of the model comes with the model.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout and the SKY130 kit in `$PDK_ROOT`. gdstk and numpy come from `requirements.txt`.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout, OpenROAD with the stock OpenROAD flow in `$FLOW_HOME`, and the SKY130 kit in `$PDK_ROOT`. gdstk, numpy and matplotlib come from `requirements.txt`.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Run the whole circuit at the typical corner (supply ramp, calibration, code sequence):
@@ -114,6 +124,15 @@ Run each block's shortest bench at the eight crossings of the operating ranges, 
 
     make crossings
 
+Make the model's INL and calibrated-offset distributions over 1,000 model runs at each corner, from 20 block runs a corner, outside CI (about 30 CPU-minutes; it writes `doc/model_records.md`):
+
+    make model-records
+
+Redraw the datasheet's plots from the last `signoff run` (`build/signoff/anistringdac`), and print the area estimate of the blocks not drawn:
+
+    make plots
+    python3 -m anistringdac.area
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -121,8 +140,9 @@ Run each block's shortest bench at the eight crossings of the operating ranges, 
 | `ip/` | one hand-written SPICE subcircuit per block, the top level `anistringdac.sp`, and `dac_core.py`, which writes `dac_core.sp` |
 | `layout/` | `dac_core.py`, the gdstk script that draws the core into `build/gds/dac_core.gds`, and `plot.py`, which renders `doc/dac_core_layout.png` from it |
 | `rtl/` | `cal_ctrl.sv`, the start-up sequencer and trim search |
-| `benches/` | ngspice decks, and the system bench's script |
-| `anistringdac/` | device tables (`tables.py` writes `tables/*.csv` from ngspice sweeps) and the measurements (`measure.py`) |
+| `flow/` | `flow.py`, which takes cal_ctrl through the stock OpenROAD flow and reads its reports, with the flow's design configuration, the SDC and a layout plot script |
+| `benches/` | ngspice decks, the command benches of the system (`system.py`) and of the model (`model.py`), the logic testbenches and their runner (`logic.py`), and the configurations for the crossings and the model's records |
+| `anistringdac/` | device tables (`tables.py` writes `tables/*.csv` from ngspice sweeps), the measurements (`measure.py`), the Python model (`model.py`), the command benches' common steps (`bench.py`) and the area estimate (`area.py`) |
 | `signoff/` | the configurations (`anistringdac.toml` of kind models, `dac_core.toml` of kind analog for the drawn core), the copies of the locked limits, and the pending list |
-| `tests/` | Python tests, with their inputs in `tests/cases/` |
-| `doc/` | the design review (`design_review.rst`), the notes on design failures and on the crossing runs (`notes/`), and the layout plot |
+| `tests/` | Python tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet (`datasheet.md`) with its plots (`plots/`, drawn by `plots.py`), the model's records, the design review (`design_review.rst`), the notes on design failures and on the crossing runs (`notes/`), and the layout plot |
