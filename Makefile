@@ -52,7 +52,8 @@ crossings: build
 RECORD_CORNERS := tt,ss_cold,ff_hot,fs_hot
 model-records: build
 	signoff sim benches/model_records.toml model_blocks --corner $(RECORD_CORNERS) --samples 20 -j $(JOBS) --out build/model_records
-	$(PYTHON) -m anistringdac.model records build/model_records/spec/model_blocks > doc/model_records.md
+	$(PYTHON) -m anistringdac.model records build/model_records/spec/model_blocks > build/model_records.md
+	mv build/model_records.md doc/model_records.md
 
 # The datasheet's plots from the last signoff run.
 plots:

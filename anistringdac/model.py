@@ -58,9 +58,10 @@ def check(parameters, what="parameters"):
         raise BadInput(f"{what}: a scalar parameter is missing or not a finite number")
     if parameters.vtop_v <= 0 or parameters.sigma_unit < 0 or parameters.trim_step_mv <= 0 or parameters.raw_sigma_mv < 0:
         raise BadInput(f"{what}: VTOP and the trim step must be positive, the sigmas not negative")
+    # The noise table is empty when the run made no noise analysis (block runs for the records).
     pairs = [("follower", parameters.follower_in_v, parameters.follower_out_v, 2),
              ("tree", parameters.tree_codes, parameters.tree_error_v, 1),
-             ("noise", parameters.noise_hz, parameters.noise_v_rthz, 2)]
+             ("noise", parameters.noise_hz, parameters.noise_v_rthz, 2 if len(parameters.noise_hz) else 0)]
     for name, x, y, least in pairs:
         x, y = np.asarray(x, float), np.asarray(y, float)
         if x.ndim != 1 or x.shape != y.shape or len(x) < least or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
@@ -175,6 +176,8 @@ def calibrated_offsets_mv(parameters, count, seed):
 # NOISE
 def noise_rms_v(parameters):
     """Integral of the output noise density over its own band, by the trapezoidal rule."""
+    if len(parameters.noise_hz) < 2:
+        raise BadInput(f"{parameters.corner}: the parameters hold no noise spectrum")
     hertz = np.asarray(parameters.noise_hz, float)
     power = np.square(np.asarray(parameters.noise_v_rthz, float))
     return float(np.sqrt(np.sum(np.diff(hertz) * (power[1:] + power[:-1]) / 2)))

@@ -48,7 +48,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     fields = block_parameters(folder)
-    noise_hz, noise_density = [0.0, 1.0], [0.0, 0.0]
+    noise_hz, noise_density = [], []
     if not blocks_only:
         # NOISE
         log = simulate("noise.sp", deck("noise.sp"))

@@ -107,6 +107,11 @@ class NoiseTest(unittest.TestCase):
         self.assertAlmostEqual(model.noise_rms_v(parameters), 1e-6 * math.sqrt(10000.0), places=12)
 
 
+    def test_no_spectrum(self):
+        with self.assertRaises(BadInput):
+            model.noise_rms_v(ideal(noise_hz=[], noise_v_rthz=[]))
+
+
 class ParameterFileTest(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
