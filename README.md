@@ -26,7 +26,7 @@ It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
 
 dac_core (the string and its tree) is drawn by `layout/dac_core.py`, and every bench simulates its Magic extraction with resistor mismatch active.
 The other blocks are schematic netlists with junction areas and estimated wire loads.
-The rows come from `.ci/run` on a clean clone of 53456db on 2026-12-25, in which `signoff run signoff/anistringdac.toml` and `signoff run signoff/dac_core.toml` both ended SIGNOFF PASS.
+The rows come from `.ci/run` on a clean clone of 55fd53a on 2026-12-25, in which `signoff run signoff/anistringdac.toml` and `signoff run signoff/dac_core.toml` both ended SIGNOFF PASS.
 The datasheet (`doc/datasheet.md`) gives the same rows with the model's records, the start-up timing, the area and the main curves.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and the project's fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C).
 The worst figure over corners, supplies and mismatch samples is given with where it occurred.
@@ -87,10 +87,11 @@ The reference gives 0.572 V at tt rather than the 0.5 V first planned, and refbu
 The span follows VREF over process, from 0.774 V at ss_cold to 1.086 V at fs_hot.
 The notes in `doc/notes/` give the block-level figures, each with the bench that made it, and `doc/notes/crossings.md` the runs at the crossings of the operating ranges.
 
-That run of `.ci/run` took 50.5 minutes on 8 cores and 363 CPU-minutes (time's user figure).
-The 80 INL samples took 111 to 203 s each on the extracted core with all 8 cores busy (mean 169 s), and the 20 runs of the model bench 154 to 196 s each, of which 128 to 151 s is their own transistor INL run.
-Together these are 283 of the 363 CPU-minutes. The 7 whole-circuit runs took 157 to 275 s each, and the planted faults 42 s.
-This is over the project's budgets of 30 minutes on 8 cores, 180 CPU-minutes and 40 CPU-seconds an INL sample, and a 2-core machine would need about 180 minutes, over CI's 120.
+That run of `.ci/run` took 47.9 minutes on 8 cores and 342 CPU-minutes (time's user figure).
+The 80 INL samples took 125 to 170 s each on the extracted core with all 8 cores busy (mean 147 s), and the 20 runs of the model bench 195 to 243 s each, of which 146 to 187 s is their own transistor INL run.
+Together these are 270 of the 342 CPU-minutes. The 7 whole-circuit runs took 172 to 227 s each, and the planted faults 49 s.
+An earlier clean-clone run of 53456db gave the same verdicts and the same figure in every row, in 50.5 minutes and 363 CPU-minutes.
+This is over the project's budgets of 30 minutes on 8 cores, 180 CPU-minutes and 40 CPU-seconds an INL sample, and a 2-core machine would need about 170 minutes, over CI's 120.
 The pending list carries the miss, and `doc/notes/inl-bench-dc-convergence.md` the attempts made on the INL bench so far.
 
 ## Planted faults
