@@ -23,6 +23,8 @@ cmid mid 0 50f
 op
 let vtop_v = v(vtop)
 print vtop_v
+let tree_err_8 = v(tap) - v(xcore.tap8)
+print tree_err_8
 * The mid tap is the core's MID port.
 let taps = vector(255)
 let tap_index = vector(255) + 1
@@ -38,11 +40,7 @@ end
 setscale tap_index
 wrdata taps.txt taps
 
-* TAP less its string tap at both ends and mid scale
-alter vcode dc = 8
-op
-let tree_err_8 = v(tap) - v(xcore.tap8)
-print tree_err_8
+* TAP less its string tap at mid scale and the top, after code 8 above
 alter vcode dc = 128
 op
 let tree_err_128 = v(tap) - v(mid)
