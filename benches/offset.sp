@@ -16,18 +16,31 @@ cw_vtop vtop 0 60f
 cw_mid mid 0 30f
 
 * OUTPUT BUFFER AND DIGITIZER
-xout vdd 0 mid mid out out ibn_out trim4 trim3 trim2 trim1 trim0 cal outbuf
-xdig vdd 0 out dig_en dig digitizer
+xout vdd 0 mid mid out out ibn_out trim4 trim3 trim2 trim1 trim0 cal_o outbuf
+xdig vdd 0 out dig_en_o dig digitizer
 cload out 0 10p
 cw_dig dig 0 2f
 
 .include cal_logic.inc
 
+* DECISION PROBE
+* After the calibrated offset is read, a current into the first stage's diode node moves the
+* buffer's offset as the trim units do. A 4 nA step with the loop closed gives its weight in mV.
+* Then CAL and DIG_EN are held high with TRIM kept, and the current ramps up and down over
+* +-24 nA: the ramp lags by about 7 nA, and the comparator changes at -9.1 to +0.7 nA in 20
+* runs each at ss_cold and ff_hot.
+* Until 1.26 ms the current is zero and CAL and DIG_EN follow the logic.
+.param ip_lo=-24n ip_hi=24n
+iprobe 0 xout.d pwl(0 0 1.26m 0 1.261m 4n 1.30m 4n 1.301m {ip_lo} 1.32m {ip_lo} 1.52m {ip_hi} 1.72m {ip_lo})
+vforce force 0 pwl(0 0 1.30m 0 {1.30m+edge} {vdd})
+bcal cal_o 0 v = max(v(cal), v(force))
+bdig_en dig_en_o 0 v = max(v(dig_en), v(force))
+
 .option klu
 
 .control
-save v(vdd) v(out) v(mid) v(cal) v(ready) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1u 1.26m
+save v(vdd) v(out) v(mid) v(cal) v(ready) v(dig) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 1u 1.72m
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let b4 = v(trim4)[last] gt half
@@ -46,6 +59,20 @@ meas tran t_ready when v(ready)=$&half rise=1
 let raw_mv = raw * 1e3
 let cal_mv = calibrated * 1e3
 let t_ready_ms = t_ready * 1e3
-print trim raw_mv cal_mv t_cal t_ready_ms
+
+* decision level: the closed-loop offset at which the comparator changes its decision at the
+* final TRIM, that is the calibrated offset plus the probe's weight times the mean of the currents
+* at which DIG rises and falls. The mean removes the ramp's lag, half their difference, to first
+* order: at tt, the mean current held still leaves OUT 0.08 V above the digitizer's trip, which
+* is about 0.02 mV at the input.
+meas tran stepped avg offset from=1.29m to=1.30m
+let mv_per_na = (stepped - calibrated) * 1e3 / 4
+meas tran t_up when v(dig)=$&half td=1.32m rise=1
+meas tran t_down when v(dig)=$&half td=1.52m fall=1
+let i_up_na = -24 + 48 * (t_up - 1.32m) / 200u
+let i_down_na = 24 - 48 * (t_down - 1.52m) / 200u
+let decision_mv = cal_mv + mv_per_na * (i_up_na + i_down_na) / 2
+let decision_lag_mv = mv_per_na * (i_up_na - i_down_na) / 2
+print trim raw_mv cal_mv t_cal t_ready_ms mv_per_na decision_mv decision_lag_mv
 .endc
 .end

@@ -23,7 +23,7 @@ Each line gives the failing case, its severity, the fix taken into the design, a
      - The search keeps a bit while DIG is high, so it stops with the offset in (0, step]. The comparator also decides at the digitizer's trip rather than at MID, which adds (Vtrip - MID)/A of the same sign. At ff_hot the worst of 20 runs reached 1.56 to 1.81 mV against 1.5 mV.
      - serious
      - One unit current, switched in only while CAL is high, moves the comparator's view by half a step, so the residual is centred. The output buffer's gain is at least 80 dB for OUT from 0.5 to 1.3 V, and the budget carries a trim DNL line.
-     - ``offset.cal_mv`` (row offset_cal) in 20 runs at every corner, with ``offset.trim`` printed beside it.
+     - ``offset.cal_mv`` (row offset_cal) in 20 runs at every corner, with ``offset.trim`` and the comparator's decision level ``offset.decision_mv`` printed beside it.
    * - DR3
      - With the output pair's bulk on its source, its VSG at ff_hot falls near zero and its VSD at code 8 goes negative, so the follower error reaches several LSB at low codes.
      - fatal
