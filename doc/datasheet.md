@@ -11,7 +11,7 @@ One LSB is VTOP / 256 and full scale (code 255) is 255 LSB. VTOP is not trimmed.
 | ff_hot | 0.671 V | 1.055 V | 4.12 mV |
 | fs_hot | 0.691 V | 1.086 V | 4.24 mV |
 
-Every figure in this sheet comes from the clean-clone CI run of 55fd53a on 2026-12-25 (`signoff run signoff/anistringdac.toml`, which ended SIGNOFF PASS), unless it says otherwise. In that run dac_core is its Magic extraction with resistor mismatch active, and the other blocks are schematic netlists with junction areas and estimated wire loads. "Extracted core" in the tables below means exactly that mix. The model's figures are marked as the model's.
+Every figure in this sheet comes from the clean-clone CI run of 9f5e890 on 2026-12-25 (`signoff run signoff/anistringdac.toml`, which ended SIGNOFF PASS), unless it says otherwise. In that run dac_core is its Magic extraction with resistor mismatch active, and the other blocks are schematic netlists with junction areas and estimated wire loads. "Extracted core" in the tables below means exactly that mix. The model's figures are marked as the model's.
 
 ## Pins
 
@@ -97,6 +97,10 @@ The project adds these rows, from the same run:
 
 The supply current after READY is 8.51 uA at tt, 6.98 uA at ss_cold, 12.4 uA at ff_hot and 14.4 uA at fs_hot (`system.iq_ua`). The reference itself draws 19.8 nA at tt, 0.13 nA at ss_cold, 1.64 uA at ff_hot and 3.82 uA at fs_hot (`system.iref_na`).
 
+The offset bench also reads the comparator's decision level (`offset.decision_mv`). After READY it holds CAL and DIG_EN high with the final TRIM and ramps a probe current into the output buffer's first stage up and down; the same current, stepped with the loop closed, gives its weight in millivolts. The decision level is the closed-loop offset at which DIG changes. Over the 20 runs at each corner (schematic) it is -0.357 to -0.253 mV at tt (mean -0.311 mV), -0.344 to -0.225 mV at ss_cold (mean -0.294 mV) and -0.379 to -0.281 mV at ff_hot (mean -0.335 mV).
+The half-step unit that CAL switches in puts it at minus half a trim step (-0.419, -0.418 and -0.434 mV from row trim_step), and the means sit 0.10 to 0.12 mV above that. Of this shift, the digitizer's trip, about 0.42 V above the mid tap at tt, over the buffer's mid-scale gain of 74 dB accounts for about 0.08 mV; the plan's budget allows 0.1 mV.
+Every calibrated offset lies between 0.08 mV below its run's decision level and 1.055 mV above it (ss_cold sample 13, TRIM 15): the search's last decision resolves to within 0.1 mV, and the step from TRIM 15 to 16 spreads as the trim DNL note in the open items says.
+
 ![Endpoint INL against code over the 80 mismatch runs](plots/inl.png)
 
 ![Full scale against temperature at the three supplies and four corners](plots/full_scale_tc.png)
@@ -170,4 +174,4 @@ With the logic's design area the estimate is about 112,000 um2, or about 115,600
 
 ## Plots
 
-`doc/plots.py` writes the PNGs in `doc/plots/` from the run folders of a signoff build, and each plot names its bench, corner, netlist and run. These were made from the run named above with `python3 doc/plots.py CI_BUILD --label "clean-clone CI run of 55fd53a"`, where CI_BUILD is that run's `build/signoff/anistringdac`. After a local `signoff run`, `make plots` redraws them from `build/signoff/anistringdac`.
+`doc/plots.py` writes the PNGs in `doc/plots/` from the run folders of a signoff build, and each plot names its bench, corner, netlist and run. These were made from the run named above with `python3 doc/plots.py CI_BUILD --label "clean-clone CI run of 9f5e890"`, where CI_BUILD is that run's `build/signoff/anistringdac`. After a local `signoff run`, `make plots` redraws them from `build/signoff/anistringdac`.
