@@ -29,9 +29,10 @@ cw_dig dig 0 2f
 * Then CAL and DIG_EN are held high with TRIM kept, and the current ramps up and down over
 * +-24 nA: the ramp lags by about 7 nA, and the comparator changes at -9.1 to +0.7 nA in 20
 * runs each at ss_cold and ff_hot.
-* Until 1.26 ms the current is zero and CAL and DIG_EN follow the logic.
-.param ip_lo=-24n ip_hi=24n
-iprobe 0 xout.d pwl(0 0 1.26m 0 1.261m 4n 1.30m 4n 1.301m {ip_lo} 1.32m {ip_lo} 1.52m {ip_hi} 1.72m {ip_lo})
+* Until 1.26 ms the current is zero and CAL and DIG_EN follow the logic. PROBE_NA is the current
+* in nA, which the measures below read.
+vprobe_na probe_na 0 pwl(0 0 1.26m 0 1.261m 4 1.30m 4 1.301m -24 1.32m -24 1.52m 24 1.72m -24)
+bprobe 0 xout.d i = 1n * v(probe_na)
 vforce force 0 pwl(0 0 1.30m 0 {1.30m+edge} {vdd})
 bcal cal_o 0 v = max(v(cal), v(force))
 bdig_en dig_en_o 0 v = max(v(dig_en), v(force))
@@ -39,7 +40,7 @@ bdig_en dig_en_o 0 v = max(v(dig_en), v(force))
 .option klu
 
 .control
-save v(vdd) v(out) v(mid) v(cal) v(ready) v(dig) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(vdd) v(out) v(mid) v(cal) v(ready) v(dig) v(probe_na) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 1u 1.72m
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
@@ -66,11 +67,10 @@ let t_ready_ms = t_ready * 1e3
 * order: at tt, the mean current held still leaves OUT 0.08 V above the digitizer's trip, which
 * is about 0.02 mV at the input.
 meas tran stepped avg offset from=1.29m to=1.30m
-let mv_per_na = (stepped - calibrated) * 1e3 / 4
-meas tran t_up when v(dig)=$&half td=1.32m rise=1
-meas tran t_down when v(dig)=$&half td=1.52m fall=1
-let i_up_na = -24 + 48 * (t_up - 1.32m) / 200u
-let i_down_na = 24 - 48 * (t_down - 1.52m) / 200u
+meas tran step_na avg v(probe_na) from=1.29m to=1.30m
+let mv_per_na = (stepped - calibrated) * 1e3 / step_na
+meas tran i_up_na find v(probe_na) when v(dig)=$&half td=1.32m rise=1
+meas tran i_down_na find v(probe_na) when v(dig)=$&half td=1.52m fall=1
 let decision_mv = cal_mv + mv_per_na * (i_up_na + i_down_na) / 2
 let decision_lag_mv = mv_per_na * (i_up_na - i_down_na) / 2
 print trim raw_mv cal_mv t_cal t_ready_ms mv_per_na decision_mv decision_lag_mv
