@@ -25,16 +25,7 @@ module cal_ctrl_reset_tb;
 
   always #(HALF_PERIOD_NS) clk = ~clk;
 
-  cal_ctrl dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .dig(dig),
-      .trim(trim),
-      .cal(cal),
-      .dig_en(dig_en),
-      .kick(kick),
-      .ready(ready)
-  );
+  cal_ctrl dut (.*);
 
   // Comparator at 1.234 mV and a step of 0.8 mV, held low while the digitizer is off
   assign dig = dig_en && (2 * 1234 - 2 * (int'(trim) - int'(TRIM_RESET)) * 800 + 800 > 0);

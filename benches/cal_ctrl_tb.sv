@@ -38,16 +38,7 @@ module cal_ctrl_tb;
 
   always #(HALF_PERIOD_NS) clk = ~clk;
 
-  cal_ctrl dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .dig(dig),
-      .trim(trim),
-      .cal(cal),
-      .dig_en(dig_en),
-      .kick(kick),
-      .ready(ready)
-  );
+  cal_ctrl dut (.*);
 
   assign state = dut.state;
 
