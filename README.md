@@ -26,7 +26,7 @@ It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
 
 dac_core (the string and its tree) is drawn by `layout/dac_core.py`, and every bench simulates its Magic extraction with resistor mismatch active.
 The other blocks are schematic netlists with junction areas and estimated wire loads.
-The rows come from `.ci/run` on a clean clone of 9f5e890 on 2026-12-25, in which `signoff run signoff/anistringdac.toml` and `signoff run signoff/dac_core.toml` both ended SIGNOFF PASS.
+The rows come from `.ci/run` on a clean clone of c4b90af on 2026-12-25, in which `signoff run signoff/anistringdac.toml` and `signoff run signoff/dac_core.toml` both ended SIGNOFF PASS.
 The datasheet (`doc/datasheet.md`) gives the same rows with the model's records, the start-up timing, the area and the main curves.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and the project's fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C).
 The worst figure over corners, supplies and mismatch samples is given with where it occurred.
@@ -88,11 +88,11 @@ The reference gives 0.572 V at tt rather than the 0.5 V first planned, and refbu
 The span follows VREF over process, from 0.774 V at ss_cold to 1.086 V at fs_hot.
 The notes in `doc/notes/` give the block-level figures, each with the bench that made it, and `doc/notes/crossings.md` the runs at the crossings of the operating ranges.
 
-That run of `.ci/run` took 50.0 minutes on 8 cores and 349 CPU-minutes (time's user figure).
-The 80 INL samples took 134 to 181 s each on the extracted core with all 8 cores busy (mean 153 s), and the 20 runs of the model bench 176 to 228 s each, of which 139 to 171 s is their own transistor INL run.
-Together these are 272 of the 349 CPU-minutes. The 7 whole-circuit runs took 195 to 224 s each, the 60 offset runs 4 to 6 s each, and the planted faults 47 s.
-Earlier clean-clone runs of 53456db and 55fd53a gave the same verdicts and the same figure in every row, in 50.5 and 47.9 minutes and 363 and 342 CPU-minutes; 9f5e890 added the decision-level probe to the offset bench after the figures that it reads.
-This is over the project's budgets of 30 minutes on 8 cores, 180 CPU-minutes and 40 CPU-seconds an INL sample, and a 2-core machine would need about 175 minutes, over CI's 120.
+That run of `.ci/run` took 52.2 minutes on 8 cores and 362 CPU-minutes (time's user figure).
+The 80 INL samples took 129 to 175 s each on the extracted core with all 8 cores busy (mean 159 s), and the 20 runs of the model bench 210 to 273 s each, of which 165 to 199 s is their own transistor INL run.
+Together these are 292 of the 362 CPU-minutes. The 7 whole-circuit runs took 205 to 238 s each, the 60 offset runs 4 to 7 s each, and the planted faults 53 s.
+Earlier clean-clone runs of 53456db, 55fd53a and 9f5e890 gave the same verdicts and the same figure in every row, in 50.5, 47.9 and 50.0 minutes and 363, 342 and 349 CPU-minutes; 9f5e890 added the decision-level probe to the offset bench, after the figures that it reads, and gave the same decision levels.
+This is over the project's budgets of 30 minutes on 8 cores, 180 CPU-minutes and 40 CPU-seconds an INL sample, and a 2-core machine would need about 180 minutes, over CI's 120.
 The pending list carries the miss, and `doc/notes/inl-bench-dc-convergence.md` the attempts made on the INL bench so far.
 
 ## Planted faults

@@ -11,7 +11,7 @@ One LSB is VTOP / 256 and full scale (code 255) is 255 LSB. VTOP is not trimmed.
 | ff_hot | 0.671 V | 1.055 V | 4.12 mV |
 | fs_hot | 0.691 V | 1.086 V | 4.24 mV |
 
-Every figure in this sheet comes from the clean-clone CI run of 9f5e890 on 2026-12-25 (`signoff run signoff/anistringdac.toml`, which ended SIGNOFF PASS), unless it says otherwise. In that run dac_core is its Magic extraction with resistor mismatch active, and the other blocks are schematic netlists with junction areas and estimated wire loads. "Extracted core" in the tables below means exactly that mix. The model's figures are marked as the model's.
+Every figure in this sheet comes from the clean-clone CI run of c4b90af on 2026-12-25 (`signoff run signoff/anistringdac.toml`, which ended SIGNOFF PASS), unless it says otherwise. In that run dac_core is its Magic extraction with resistor mismatch active, and the other blocks are schematic netlists with junction areas and estimated wire loads. "Extracted core" in the tables below means exactly that mix. The model's figures are marked as the model's.
 
 ## Pins
 
@@ -174,4 +174,4 @@ With the logic's design area the estimate is about 112,000 um2, or about 115,600
 
 ## Plots
 
-`doc/plots.py` writes the PNGs in `doc/plots/` from the run folders of a signoff build, and each plot names its bench, corner, netlist and run. These were made from the run named above with `python3 doc/plots.py CI_BUILD --label "clean-clone CI run of 9f5e890"`, where CI_BUILD is that run's `build/signoff/anistringdac`. After a local `signoff run`, `make plots` redraws them from `build/signoff/anistringdac`.
+`doc/plots.py` writes the PNGs in `doc/plots/` from the run folders of a signoff build, and each plot names its bench, corner, netlist and run. These were made from the run named above with `python3 doc/plots.py CI_BUILD --label "clean-clone CI run of c4b90af"`, where CI_BUILD is that run's `build/signoff/anistringdac`. After a local `signoff run`, `make plots` redraws them from `build/signoff/anistringdac`.
