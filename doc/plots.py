@@ -23,7 +23,6 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "fs_hot": "tab:orange"}
 SUPPLIES = {"1.62": ":", "1.8": "-", "1.98": "--"}
 LOOP_CODES = [8, 128, 247]
-RUN_LABEL = None
 
 
 class Missing(measure.BadInput):
@@ -52,8 +51,8 @@ def run_folder(build, bench, name):
     return folder
 
 
-def finish(figure, name, build):
-    figure.text(0.99, 0.01, RUN_LABEL or f"run folder {shown(build)}", ha="right", va="bottom", fontsize=7, color="grey")
+def finish(figure, name, build, footer):
+    figure.text(0.99, 0.01, footer or f"run folder {shown(build)}", ha="right", va="bottom", fontsize=7, color="grey")
     OUT.mkdir(parents=True, exist_ok=True)
     path = OUT / name
     figure.savefig(path, dpi=100)
@@ -62,7 +61,7 @@ def finish(figure, name, build):
 
 
 # INL OVER THE MISMATCH RUNS
-def inl(build):
+def inl(build, footer):
     runs = sorted((Path(build) / "spec" / "inl").glob("*_sample_*"))
     if not runs:
         raise Missing(f"{Path(build) / 'spec' / 'inl'}: no mismatch runs")
@@ -94,11 +93,11 @@ def inl(build):
     axes.set_title(f"Endpoint INL, codes 8 to 247, inl bench, {netlist(build)}\n"
                    f"{runs_text}; worst {worst[0]:.3f} LSB at {worst[1]}; limit 0.5 LSB", fontsize=10)
     figure.tight_layout()
-    finish(figure, "inl.png", build)
+    finish(figure, "inl.png", build, footer)
 
 
 # START-UP AT TT
-def startup(build):
+def startup(build, footer):
     folder = run_folder(build, "system", "tt")
     data = measure.read_table(folder / "startup.txt", 5)
     ms = data[:, 0] * 1e3
@@ -125,11 +124,11 @@ def startup(build):
     axes.set_title(f"Start-up of the whole circuit at tt, code 240, then 8, 64, 128, 192, 247 from 2.2 ms\n"
                    f"system bench, {netlist(build)}", fontsize=10)
     figure.tight_layout()
-    finish(figure, "startup.png", build)
+    finish(figure, "startup.png", build, footer)
 
 
 # FULL SCALE AGAINST TEMPERATURE
-def full_scale(build):
+def full_scale(build, footer):
     figure, grid = plt.subplots(2, 2, figsize=(8, 5), sharex=True)
     for corner, axes in zip(CORNERS, grid.flat):
         folders = {supply: Path(build) / "spec" / "tc" / f"{corner}_vdd_{supply}" for supply in SUPPLIES}
@@ -152,11 +151,11 @@ def full_scale(build):
     figure.suptitle(f"Full scale against temperature, untrimmed, tc bench, {netlist(build)}\n"
                     "box-method coefficient in each legend; limit 250 ppm/C", fontsize=10)
     figure.tight_layout()
-    finish(figure, "full_scale_tc.png", build)
+    finish(figure, "full_scale_tc.png", build, footer)
 
 
 # OUTPUT BUFFER LOOP GAIN
-def loop_gain(build):
+def loop_gain(build, footer):
     folder = run_folder(build, "loop_out", "tt")
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
     for code, colour in zip(LOOP_CODES, ["tab:green", "tab:blue", "tab:red"]):
@@ -177,7 +176,7 @@ def loop_gain(build):
     gain.set_title(f"Output buffer loop gain into 10 pF at tt, loop_out bench, {netlist(build)}\n"
                    "dashed phase line: the 55 deg margin limit", fontsize=10)
     figure.tight_layout()
-    finish(figure, "loop_out.png", build)
+    finish(figure, "loop_out.png", build, footer)
 
 
 def main(argv=None):
@@ -187,14 +186,12 @@ def main(argv=None):
     parser.add_argument("--loop", help="build folder of the loop_out run, if not the first")
     parser.add_argument("--label", help="names the run in each plot's footer in place of its folder")
     args = parser.parse_args(argv)
-    global RUN_LABEL
-    RUN_LABEL = args.label
 
     try:
-        inl(args.build)
-        startup(args.startup or args.build)
-        full_scale(args.build)
-        loop_gain(args.loop or args.build)
+        inl(args.build, args.label)
+        startup(args.startup or args.build, args.label)
+        full_scale(args.build, args.label)
+        loop_gain(args.loop or args.build, args.label)
     except measure.BadInput as error:
         sys.exit(f"plots: {error}")
     return 0
