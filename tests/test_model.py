@@ -106,7 +106,6 @@ class NoiseTest(unittest.TestCase):
         parameters = ideal(noise_hz=[1.0, 10.0, 100.0, 10001.0], noise_v_rthz=[1e-6] * 4)
         self.assertAlmostEqual(model.noise_rms_v(parameters), 1e-6 * math.sqrt(10000.0), places=12)
 
-
     def test_no_spectrum(self):
         with self.assertRaises(BadInput):
             model.noise_rms_v(ideal(noise_hz=[], noise_v_rthz=[]))
