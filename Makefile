@@ -35,9 +35,9 @@ ci: build test
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# The whole circuit at the typical corner.
+# The whole circuit at the typical corner, once. Its mismatch samples run in CI.
 main: rtl
-	signoff sim $(CONFIG) system --corner tt
+	signoff sim $(CONFIG) system --corner tt --samples 0 --out build/main
 
 signoff: build
 	signoff run $(CONFIG) -j $(JOBS)
@@ -45,7 +45,7 @@ signoff: build
 # Shortest benches at the crossings of the specification's ranges, outside CI.
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc,fs_hot_lv,fs_cold,sf_hot,sf_cold
 crossings: build
-	signoff sim benches/crossings.toml vref_ramp bias_dc refbuf_dc core_dc outbuf_dc digitizer_dc loop_ref loop_out \
+	signoff sim benches/crossings.toml vref_ramp tc linereg pd_wake bias_dc refbuf_dc core_dc outbuf_dc digitizer_dc loop_ref loop_out \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # The model's INL and calibrated-offset distributions at every corner, outside CI.

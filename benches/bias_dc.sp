@@ -5,7 +5,7 @@ vsup VDD 0 {vdd}
 vbias_supply VDD vdd_bias 0
 
 * DEVICE UNDER TEST
-xbias vdd_bias 0 ibn_ref ibn_out ibn_kick bias_gen
+xbias vdd_bias 0 ibn_ref ibn_out ibn_kick 0 bias_gen
 
 * RECEIVER DIODES
 vref_sense VDD ref_top 0

@@ -10,7 +10,8 @@ xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 
 * DUT
 vin in 0 0
-xdut vdd_dut 0 in en dig digitizer
+vpd pd 0 0
+xdut vdd_dut 0 in en dig pd digitizer
 * adc_bridge input and wire
 cdig dig 0 20f
 
@@ -57,11 +58,23 @@ alter vin dc = $vsup
 op
 let ioff_na = max(max($ioff0, $ioffmid), 1e9*i(viq))
 let dig_off_v = max(max($digoff0, $digoffmid), v(dig))
+set ioff = $&ioff_na
+set digoff = $&dig_off_v
+
+* POWER-DOWN WITH EN HIGH
+alter ven dc = $vsup
+alter vpd dc = $vsup
+alter vin dc = $trip
+op
+let ipd_na = 1e9*i(viq)
+let dig_pd_v = v(dig)
+let ioff_na = $ioff
+let dig_off_v = $digoff
 let vtrip_v = $trip
 let ion_trip_ua = $iontrip
 let dig_polarity = $polarity
 let dig_low_in_v = $lowin
 let dig_high_in_v = $highin
-print vtrip_v ion_trip_ua ioff_na dig_off_v dig_polarity dig_low_in_v dig_high_in_v
+print vtrip_v ion_trip_ua ioff_na dig_off_v dig_polarity dig_low_in_v dig_high_in_v ipd_na dig_pd_v
 .endc
 .end

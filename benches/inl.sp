@@ -29,7 +29,7 @@ xcode c7_src c6_src c5_src c4_src c3_src c2_src c1_src c0_src code7 code6 code5 
 * DAC
 * The loop ports of the top level are brought out, with a 0 V probe between OUT and the output
 * buffer's FB so that the loop gain at code 8 can be read.
-xdut vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 out fb vtop vtop high low low low low low low low dig
+xdut vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 out fb vtop vtop high low low low low low low low dig low
 + anistringdac_loops
 vprobe fb out dc 0 ac 0
 cload out 0 10p

@@ -7,15 +7,15 @@ vdd vdd 0 {vdd}
 
 * DACS
 * One copy for each code, with a 0 V probe between OUT and the output buffer's FB carrying the stimulus.
-xdac8 vdd 0 low low low low high low low low out8 fb8 vtop8 vtop8 high low low low low low low low dig8 anistringdac_loops
+xdac8 vdd 0 low low low low high low low low out8 fb8 vtop8 vtop8 high low low low low low low low dig8 low anistringdac_loops
 vprobe8 fb8 out8 dc 0 ac 1
 cload8 out8 0 10p
 cdig8 dig8 0 2f
-xdac128 vdd 0 high low low low low low low low out128 fb128 vtop128 vtop128 high low low low low low low low dig128 anistringdac_loops
+xdac128 vdd 0 high low low low low low low low out128 fb128 vtop128 vtop128 high low low low low low low low dig128 low anistringdac_loops
 vprobe128 fb128 out128 dc 0 ac 1
 cload128 out128 0 10p
 cdig128 dig128 0 2f
-xdac247 vdd 0 high high high high low high high high out247 fb247 vtop247 vtop247 high low low low low low low low dig247 anistringdac_loops
+xdac247 vdd 0 high high high high low high high high out247 fb247 vtop247 vtop247 high low low low low low low low dig247 low anistringdac_loops
 vprobe247 fb247 out247 dc 0 ac 1
 cload247 out247 0 10p
 cdig247 dig247 0 2f

@@ -8,17 +8,17 @@ vdd vdd 0 {vdd}
 * DACS
 * One copy for each code. The 0 V probe sits where the top level ties the reference buffer's FB
 * to VTOP and carries the voltage stimulus; the current source injects the current stimulus.
-xdac8 vdd 0 low low low low high low low low out8 out8 vtop8 fb8 high low low low low low low low dig8 anistringdac_loops
+xdac8 vdd 0 low low low low high low low low out8 out8 vtop8 fb8 high low low low low low low low dig8 low anistringdac_loops
 vprobe8 fb8 vtop8 dc 0 ac 0
 iinject8 0 vtop8 dc 0 ac 0
 cload8 out8 0 10p
 cdig8 dig8 0 2f
-xdac128 vdd 0 high low low low low low low low out128 out128 vtop128 fb128 high low low low low low low low dig128 anistringdac_loops
+xdac128 vdd 0 high low low low low low low low out128 out128 vtop128 fb128 high low low low low low low low dig128 low anistringdac_loops
 vprobe128 fb128 vtop128 dc 0 ac 0
 iinject128 0 vtop128 dc 0 ac 0
 cload128 out128 0 10p
 cdig128 dig128 0 2f
-xdac247 vdd 0 high high high high low high high high out247 out247 vtop247 fb247 high low low low low low low low dig247 anistringdac_loops
+xdac247 vdd 0 high high high high low high high high out247 out247 vtop247 fb247 high low low low low low low low dig247 low anistringdac_loops
 vprobe247 fb247 vtop247 dc 0 ac 0
 iinject247 0 vtop247 dc 0 ac 0
 cload247 out247 0 10p

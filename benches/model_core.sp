@@ -5,9 +5,9 @@ vdd vdd 0 {vdd}
 vcode code 0 8
 
 * REFERENCE, BUFFER AND CORE
-xref vdd 0 vref low ibn_kick vref_5t
-xbias vdd 0 ibn_ref ibn_out ibn_kick bias_gen
-xrefbuf vdd 0 vref ibn_ref vtop vtop refbuf
+xref vdd 0 vref low ibn_kick 0 vref_5t
+xbias vdd 0 ibn_ref ibn_out ibn_kick 0 bias_gen
+xrefbuf vdd 0 vref ibn_ref vtop vtop 0 refbuf
 xcore vdd 0 vtop code7 code6 code5 code4 code3 code2 code1 code0 tap mid dac_core
 cw_vref vref 0 10f
 cw_vtop vtop 0 60f

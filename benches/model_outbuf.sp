@@ -1,7 +1,7 @@
 anistringdac model parameters, output buffer transfer, offset and trim step
 
 vdd vdd 0 {vdd}
-xbias vdd 0 ibn_ref ibn_out ibn_kick bias_gen
+xbias vdd 0 ibn_ref ibn_out ibn_kick 0 bias_gen
 vsink_ref vdd ibn_ref 0
 vsink_kick vdd ibn_kick 0
 
@@ -16,7 +16,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vcal cal 0 0
-xout vdd 0 tap mid out out ibn_out trim4 trim3 trim2 trim1 trim0 cal outbuf
+xout vdd 0 tap mid out out ibn_out trim4 trim3 trim2 trim1 trim0 cal 0 outbuf
 cload out 0 10p
 cw_ibn ibn_out 0 20f
 

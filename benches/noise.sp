@@ -5,7 +5,7 @@ anistringdac full-scale output noise, code 255, 1 Hz to 100 kHz
 * The supply is the noise analysis's nominal input; only the output noise is read.
 vdd vdd 0 {vdd} ac 1
 vcode code 0 255
-xdut vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 out high low low low low low low low dig anistringdac
+xdut vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 out high low low low low low low low dig low anistringdac
 cload out 0 10p
 cdig dig 0 2f
 

@@ -2,13 +2,14 @@ anistringdac output buffer offset at mid code, before and after calibration
 
 .include supply_clock_reset.inc
 xclock clk_src rst_src clk rst_n vdd clock_drivers
+vpd pd 0 0
 
 * REFERENCE, BIAS AND MID TAP
 * Two res_high_po halves of the string's 450 kohm put MID at the corner's own mid tap,
 * behind the string's own tap impedance.
-xref vdd 0 vref kick ibn_kick vref_5t
-xbias vdd 0 ibn_ref ibn_out ibn_kick bias_gen
-xrefbuf vdd 0 vref ibn_ref vtop vtop refbuf
+xref vdd 0 vref kick ibn_kick 0 vref_5t
+xbias vdd 0 ibn_ref ibn_out ibn_kick 0 bias_gen
+xrefbuf vdd 0 vref ibn_ref vtop vtop 0 refbuf
 xtop vtop mid 0 sky130_fd_pr__res_high_po w=2.85 l=1973.6
 xbottom mid 0 0 sky130_fd_pr__res_high_po w=2.85 l=1973.6
 cw_vref vref 0 10f
@@ -16,8 +17,8 @@ cw_vtop vtop 0 60f
 cw_mid mid 0 30f
 
 * OUTPUT BUFFER AND DIGITIZER
-xout vdd 0 mid mid out out ibn_out trim4 trim3 trim2 trim1 trim0 cal_o outbuf
-xdig vdd 0 out dig_en_o dig digitizer
+xout vdd 0 mid mid out out ibn_out trim4 trim3 trim2 trim1 trim0 cal_o 0 outbuf
+xdig vdd 0 out dig_en_o dig 0 digitizer
 cload out 0 10p
 cw_dig dig 0 2f
 

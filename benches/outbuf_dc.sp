@@ -25,7 +25,7 @@ vmid mid_src 0 0.45
 xrmid mid_src mid 0 sky130_fd_pr__res_high_po w=0.35 l=100
 
 * DUT
-xdut vdd_dut 0 tap mid out out ibn trim4 trim3 trim2 trim1 trim0 cal outbuf
+xdut vdd_dut 0 tap mid out out ibn trim4 trim3 trim2 trim1 trim0 cal 0 outbuf
 cload out 0 10p
 
 .control

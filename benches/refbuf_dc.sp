@@ -40,7 +40,7 @@ xbc0 c0_in 0 0 VDD VDD code0 sky130_fd_sc_hd__buf_1
 
 * DEVICE UNDER TEST
 * The 0 V probe closes the loop from VTOP to FB, as the top level does, and carries the AC stimulus.
-xdut vdd_refbuf 0 vref ibn out fb refbuf
+xdut vdd_refbuf 0 vref ibn out fb 0 refbuf
 vload out vtop 0
 vprobe fb vtop dc 0 ac 0
 iinject 0 vtop dc 0 ac 0

@@ -5,7 +5,7 @@ anistringdac code step 16 to 240 and back into 10 pF
 vdd vdd 0 {vdd}
 * The bench's code voltage steps with a 5 ns edge; the code pins follow through the kit buffers.
 vcode code 0 dc 16 pwl(0 16 10u 16 10.005u 240 50u 240 50.005u 16)
-xdut vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 out high low low low low low low low dig anistringdac
+xdut vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 out high low low low low low low low dig low anistringdac
 cload out 0 10p
 cdig dig 0 2f
 

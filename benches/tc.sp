@@ -4,7 +4,7 @@ anistringdac full-scale temperature coefficient, code 255, untrimmed
 
 vdd vdd 0 {vdd}
 vcode code 0 255
-xdut vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 out high low low low low low low low dig anistringdac
+xdut vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 out high low low low low low low low dig low anistringdac
 cload out 0 10p
 cdig dig 0 2f
 

@@ -7,8 +7,8 @@ xb1 kin 0 0 VDD VDD kick sky130_fd_sc_hd__buf_1
 
 * DEVICES UNDER TEST
 vref_supply VDD vdd_ref 0
-xref vdd_ref 0 vref kick ibn_kick vref_5t
-xbias VDD 0 ibn_ref ibn_out ibn_kick bias_gen
+xref vdd_ref 0 vref kick ibn_kick 0 vref_5t
+xbias VDD 0 ibn_ref ibn_out ibn_kick 0 bias_gen
 
 * LOADS
 xdr ibn_ref ibn_ref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

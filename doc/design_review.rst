@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture plan was reviewed before any design work, by reading and hand calculation from the kit's model cards.
-A second reading of the plan against the specification added DR8 and DR9, and a review of the first landing, with its benches run at the crossings of the operating ranges, added DR10 to DR13.
+A second reading of the plan against the specification added DR8 and DR9, and a review of the first landing, with its benches run at the crossings of the operating ranges, added DR10 to DR13. The review of the third landing, with the same crossings and three mode changes, added DR14 to DR20.
 Each line gives the failing case, its severity, the fix taken into the design, and the bench figure or run that covers it.
 
 .. list-table::
@@ -79,6 +79,41 @@ Each line gives the failing case, its severity, the fix taken into the design, a
      - minor
      - The Miller capacitor went from about 4 pF to about 6 pF. loop_out gives 74.5 degrees or more at every corner and crossing, with the code step settled within 10.6 us and the calibrated offset within 0.77 mV.
      - Row pm_outbuf at every corner, and loop_out at the crossings.
+   * - DR14
+     - The reference held the thinnest binding margins: full-scale TC 226.6 ppm/C at fs, 1.62 V against 250, line regulation 0.92 %/V at fs_hot and 0.70 %/V at ff_hot against the stretch row's 0.5 %/V, and the sf process never in a gated TC run.
+     - serious
+     - vref_5t was resized within its topology (ten zero-VGS units, cascode and xm1 at 20/0.35, xm2 at 8/0.4, nineteen diode units, the kick into n1), for at most 163.5 ppm/C and 0.443 %/V over the five corners and the crossings. The corner sf_cold is in the project's configuration.
+     - Rows tc_margin (``tc.tc_ppm`` at most 200 at 1.62, 1.8 and 1.98 V) and line_reg_margin (``linereg.lr_pct_per_v`` at most 0.5) at every corner, sf_cold among them; tc and linereg in ``make crossings``.
+   * - DR15
+     - The plan's cap on the reference current at the fast corner would have starved sf, 0 C, where after KICK falls the reference's own current alone settles VREF. 9 pA there means about 2.4 ms of start-up.
+     - fatal as first written
+     - The current is printed at every corner with no cap, and held at or above its 34.7 pA at sf_cold before the resize (54.8 pA after). Line regulation comes from the loop's devices, not from less current.
+     - Rows vref_startup (``vref_ramp.t_vref_ms`` at most 1.0 ms), vref_range (0.45 to 0.72 V) and reference_current (``vref_ramp.iref_na``) at every corner.
+   * - DR16
+     - The system bench saved and summed device currents inside the reference (``@m.xdut...``), which an extracted reference would rename, so every row of the bench would stop.
+     - serious
+     - The system bench probes no device inside a block. The reference current comes from its own supply source in ``vref_ramp``, at every corner.
+     - The system bench as run in CI (``benches/system_tran.sp`` saves nodes and bench sources only); row reference_current.
+   * - DR17
+     - The inl, offset and system decks hold the whole chain, so each drawn block's extraction multiplies the INL bench's cost, which is most of CI's CPU.
+     - serious
+     - An INL sample's CPU and the whole CI's time and CPU are recorded before and after each change that reaches every bench, the sf_cold corner and the power-down devices among them.
+     - The README's CI record.
+   * - DR18
+     - Power-down added after refbuf and outbuf are drawn would mean drawing both again, and a reference kept on through PD would have been thrown off by refbuf's pair.
+     - serious
+     - Every block has its PD devices at schematic level: a header and clamps in vref_5t, pull-ups and pull-downs that turn off bias_gen, refbuf and outbuf with bias_gen's start-up kept armed, OUT pulled to VSS, the digitizer's enable gated. cal_ctrl drops READY at once on PD, holds KICK high, keeps TRIM, and closes the loop on wake without a new search.
+     - Rows pd_current (at most 50 nA at tt), pd_current_corners, pd_out, pd_ready_drop, wake (at most 2 ms), wake_trim and wake_codes from the system bench at every corner; the logic bench's PD cases and the reset test; fault cal_ctrl_wake_search.
+   * - DR19
+     - ``make main`` ran the nominal whole circuit and its three mismatch samples, four whole-circuit runs.
+     - minor
+     - ``make main`` runs the nominal whole circuit at tt once. The samples stay in CI.
+     - The Makefile's main target.
+   * - DR20
+     - loop_ref read 63.0 degrees at sf, 1.98 V, 70 C with low R and C in one of three mismatch runs.
+     - minor
+     - About 100 kohm in series with refbuf's Miller capacitor adds a left-half-plane zero near 2 MHz. loop_ref gives at least 82.9 degrees at the five corners and 78.9 degrees in three runs at sf_hot.
+     - Row pm_refbuf_margin (``loop_ref.pm_deg`` at least 65) at every corner, and loop_ref at the crossings.
    * - R1
      - An INL staircase in Gray order jumps 128 codes on CODE7 alone and reads the next code about 0.5 LSB short after 3.8 us, which a check at code 8 cannot see.
      - serious

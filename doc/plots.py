@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from anistringdac import measure  # noqa: E402
+from anistringdac.bench import deck_param  # noqa: E402
 
 # CI runs with an empty HOME, where matplotlib cannot keep its cache.
 os.environ.setdefault("MPLCONFIGDIR", tempfile.mkdtemp(prefix="matplotlib-"))
@@ -19,8 +20,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
-CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot"]
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "fs_hot": "tab:orange"}
+CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot", "sf_cold"]
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "fs_hot": "tab:orange", "sf_cold": "tab:purple"}
 SUPPLIES = {"1.62": ":", "1.8": "-", "1.98": "--"}
 LOOP_CODES = [8, 128, 247]
 
@@ -96,13 +97,15 @@ def inl(build, footer):
     finish(figure, "inl.png", build, footer)
 
 
-# START-UP AT TT
+# START-UP, POWER-DOWN AND WAKE AT TT
 def startup(build, footer):
     folder = run_folder(build, "system", "tt")
     data = measure.read_table(folder / "startup.txt", 5)
     ms = data[:, 0] * 1e3
     t_ready = measure.read_figure(folder / "command.log", "t_ready_ms")
     t_vref = measure.read_figure(folder / "command.log", "t_vref_ms")
+    t_wake = measure.read_figure(folder / "command.log", "t_wake_ms")
+    pd_rise, pd_fall = (deck_param("system_tran.sp", name) * 1e3 for name in ("tpd", "twake"))
 
     figure, axes = plt.subplots(figsize=(8, 5))
     axes.plot(ms, data[:, 4], color="black", linewidth=1, label="VDD")
@@ -115,13 +118,19 @@ def startup(build, footer):
     axes.axvline(t_vref, color="grey", linestyle=":", linewidth=0.8)
     axes.annotate(f"VREF within 1/256: {t_vref:.3f} ms", (t_vref, 1.1), xytext=(4, 0),
                   textcoords="offset points", fontsize=8)
+    axes.axvspan(pd_rise, pd_fall, color="grey", alpha=0.15, linewidth=0)
+    axes.annotate("PD", (pd_rise, 1.5), xytext=(4, 0), textcoords="offset points", fontsize=8)
+    axes.axvline(pd_fall + t_wake, color="grey", linestyle="--", linewidth=0.8)
+    axes.annotate(f"wake: {t_wake:.3f} ms", (pd_fall + t_wake, 1.3), xytext=(4, 0),
+                  textcoords="offset points", fontsize=8)
     axes.set_xlim(0, ms[-1])
     axes.set_ylim(-0.05, 2.1)
     axes.set_xlabel("time from the start of the supply ramp (ms)")
     axes.set_ylabel("V")
     axes.grid(alpha=0.3)
     axes.legend(loc="upper right", fontsize=8, ncol=4)
-    axes.set_title(f"Start-up of the whole circuit at tt, code 240, then 8, 64, 128, 192, 247 from 2.2 ms\n"
+    axes.set_title(f"Whole circuit at tt: start-up at code 240, codes 8 to 247 from 2.2 ms, PD from 2.4 to 2.7 ms,\n"
+                   f"wake at code 247, then 8 and 128 from 4.0 ms; "
                    f"system bench, {netlist(build)}", fontsize=10)
     figure.tight_layout()
     finish(figure, "startup.png", build, footer)
@@ -129,7 +138,8 @@ def startup(build, footer):
 
 # FULL SCALE AGAINST TEMPERATURE
 def full_scale(build, footer):
-    figure, grid = plt.subplots(2, 2, figsize=(8, 5), sharex=True)
+    figure, grid = plt.subplots(2, 3, figsize=(10, 5), sharex=True)
+    grid.flat[-1].set_visible(False)
     for corner, axes in zip(CORNERS, grid.flat):
         folders = {supply: Path(build) / "spec" / "tc" / f"{corner}_vdd_{supply}" for supply in SUPPLIES}
         if corner != "tt" and not any(folder.is_dir() for folder in folders.values()):
@@ -149,7 +159,7 @@ def full_scale(build, footer):
     for axes in grid[:, 0]:
         axes.set_ylabel("OUT at code 255 (mV)", fontsize=9)
     figure.suptitle(f"Full scale against temperature, untrimmed, tc bench, {netlist(build)}\n"
-                    "box-method coefficient in each legend; limit 250 ppm/C", fontsize=10)
+                    "box-method coefficient in each legend; limit 250 ppm/C, project row 200 ppm/C", fontsize=10)
     figure.tight_layout()
     finish(figure, "full_scale_tc.png", build, footer)
 

@@ -1,24 +1,24 @@
 * anistringdac top level: the analog blocks as one subcircuit, each FB tied to its output
-.subckt anistringdac VDD VSS CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL DIG_EN KICK DIG
-xdac VDD VSS CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUT OUT vtop vtop TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL DIG_EN KICK DIG
+.subckt anistringdac VDD VSS CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL DIG_EN KICK DIG PD
+xdac VDD VSS CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUT OUT vtop vtop TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL DIG_EN KICK DIG PD
 + anistringdac_loops
 .ends anistringdac
 
 * The same circuit with both feedback ports brought out, so that a bench can break either loop.
 .subckt anistringdac_loops VDD VSS CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUT OUT_FB VTOP VTOP_FB
-+ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL DIG_EN KICK DIG
++ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL DIG_EN KICK DIG PD
 
 * reference and bias
-xref VDD VSS vref KICK ibn_kick vref_5t
-xbias VDD VSS ibn_ref ibn_out ibn_kick bias_gen
+xref VDD VSS vref KICK ibn_kick PD vref_5t
+xbias VDD VSS ibn_ref ibn_out ibn_kick PD bias_gen
 
 * span
-xrefbuf VDD VSS vref ibn_ref VTOP VTOP_FB refbuf
+xrefbuf VDD VSS vref ibn_ref VTOP VTOP_FB PD refbuf
 xcore VDD VSS VTOP CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 tap mid dac_core
 
 * output and calibration
-xout VDD VSS tap mid OUT OUT_FB ibn_out TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL outbuf
-xdig VDD VSS OUT DIG_EN DIG digitizer
+xout VDD VSS tap mid OUT OUT_FB ibn_out TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL PD outbuf
+xdig VDD VSS OUT DIG_EN DIG PD digitizer
 
 * wire loads between blocks, estimated until drawn
 cw_vref vref VSS 10f

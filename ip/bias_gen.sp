@@ -1,4 +1,4 @@
-.subckt bias_gen VDD VSS IBN_REF IBN_OUT IBN_KICK
+.subckt bias_gen VDD VSS IBN_REF IBN_OUT IBN_KICK PD
 
 * PMOS mirror
 xp1 nb pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 17 at 250 nA, L 2 for mirror gain
@@ -21,8 +21,18 @@ xr4 r3 VSS VSS sky130_fd_pr__res_high_po w=1 l=300
 * xs2 holds SX low. The zero-VGS leakage of xs1 keeps SX high in any zero-current state.
 xs1 sx VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 sx nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 50 nA against the leakage of xs1
-xs3 pg sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs3 pg sx sxs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4 sxs pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ wide, so xs3 alone sets the kick
 xcs VDD sx sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* POWER-DOWN
+* In PD, SX is held high and xs4 opens xs3's path, so no current flows against the PG pull-up
+* and the start-up fires again when PDB rises.
+xpd_n pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ local PDB inverter, L 0.5 against leakage at hot corners
+xpd_p pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpg pg pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ mirror off, L 1 for little leakage in use
+xnb nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sinks off
+xsx sx pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ start-up armed
 
 * 250 nA sinks
 xk1 IBN_REF nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,4 +42,5 @@ xk3 IBN_KICK nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 * wire load
 cw1 nb VSS 5f
 cw2 pg VSS 5f
+cw3 pdb VSS 2f
 .ends

@@ -1,4 +1,4 @@
-.subckt outbuf VDD VSS TAP MID OUT FB IBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL
+.subckt outbuf VDD VSS TAP MID OUT FB IBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL PD
 
 * BIAS
 * 250 nA from bias_gen, eight 2/1 units at 31 nA each, weak to moderate inversion
@@ -98,10 +98,19 @@ xi1_p trimb1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xi0_n trimb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xi0_p trimb0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
+* POWER-DOWN
+* The logic holds TRIM through PD, so only the bias, the second stage and OUT are switched here.
+xpd_n pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ local PDB inverter, L 0.5 against leakage at hot corners
+xpd_p pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpi IBN pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ tail, output source and trim off
+xpx x PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ xm6 off, L 1 for little leakage from x
+xpout OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ OUT to VSS, 10 pF within microseconds
+
 * wire loads, estimated until drawn
 cw_x x VSS 5f
 cw_d d VSS 5f
 cw_inp inp VSS 3f
 cw_inn inn VSS 3f
 cw_tail tail VSS 3f
+cw_pdb pdb VSS 2f
 .ends outbuf

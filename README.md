@@ -4,6 +4,7 @@ anistringdac is a self-calibrating 8-bit voltage DAC with its own nanopower refe
 An all-PMOS five-transistor reference is buffered up to a 0.9 V span across a 256-unit res_high_po string.
 A binary transmission-gate tree picks one tap straight from the code pins, and a two-stage Miller follower drives the output.
 At start-up a small SystemVerilog sequencer trims the follower's offset by a 5-bit successive-approximation search through an inverter-chain digitizer.
+A power-down pin PD turns every analog block off, the reference included, and pulls OUT to VSS. The wake restarts the reference through its kick and closes the loop with the trim that the sequencer kept, without a new search.
 It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
 
 ```
@@ -16,7 +17,7 @@ It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
    |  | bias_gen|------------------------- IBN_OUT ----------+  |     |     |
    |  +---------+                          ^ CODE[7:0]         |     |     v
    | KICK                                    from the SoC  TRIM[4:0]  CAL  +-----------+
-   |          CLK, RST_N  +----------+ -----------------------+-----+    | digitizer |
+   |      CLK, RST_N, PD  +----------+ -----------------------+-----+    | digitizer |
    +----------------------| cal_ctrl | <--------------- DIG --------------|           |
               READY <-----|          | ---------------- DIG_EN ---------->+-----------+
                           +----------+

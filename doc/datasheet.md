@@ -26,15 +26,16 @@ The IP is the analog subcircuit `anistringdac` (`ip/anistringdac.sp`) together w
 | CLK | input | VDD, CMOS | 32.768 kHz clock for cal_ctrl |
 | RST_N | input | VDD, CMOS | active-low reset, starts a new calibration on release |
 | READY | output | VDD, CMOS | asserted once the offset is trimmed and the loop is closed |
+| PD | input | VDD, CMOS | power-down, active high and asynchronous; every analog block off, OUT pulled to VSS, READY low at once |
 
 These nets run between cal_ctrl and the analog subcircuit and are not brought out:
 
 | Net | Direction (seen by the analog part) | Function |
 |---|---|---|
-| TRIM4 to TRIM0 | input | output buffer offset trim, 10000 at reset |
+| TRIM4 to TRIM0 | input | output buffer offset trim, 10000 at reset, kept through PD |
 | CAL | input | opens the follower's loop, both inputs on the mid tap |
 | DIG_EN | input | powers the inverter-chain digitizer |
-| KICK | input | start-up kick of the reference |
+| KICK | input | start-up kick of the reference, high through reset and PD and for the first 6 cycles of WAIT |
 | DIG | output | sign of the output buffer's offset while CAL is high |
 
 ## Operating conditions
