@@ -27,73 +27,100 @@ It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
 
 dac_core (the string and its tree) is drawn by `layout/dac_core.py`, and every bench simulates its Magic extraction with resistor mismatch active.
 The other blocks are schematic netlists with junction areas and estimated wire loads.
-The rows come from `.ci/run` on a clean clone of c4b90af on 2026-12-25, in which `signoff run signoff/anistringdac.toml` and `signoff run signoff/dac_core.toml` both ended SIGNOFF PASS.
-The datasheet (`doc/datasheet.md`) gives the same rows with the model's records, the start-up timing, the area and the main curves.
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and the project's fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C).
+The rows come from `.ci/run` on a clean clone of 7e0720a on 2026-12-26, in which `signoff run signoff/anistringdac.toml` and `signoff run signoff/dac_core.toml` both ended SIGNOFF PASS.
+The datasheet (`doc/datasheet.md`) gives the same rows with the start-up and power-down timing, the area and the main curves.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and the project's fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C) and sf_cold (slow NMOS, fast PMOS, 1.62 V, 0 C, high R and C).
 The worst figure over corners, supplies and mismatch samples is given with where it occurred.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| endpoint INL, codes 8 to 247, 20 mismatch runs per corner | at most 0.5 LSB | 0.110 LSB | ff_hot sample 17 | met |
+| endpoint INL, codes 8 to 247, 20 mismatch runs per corner | at most 0.5 LSB | 0.148 LSB | ss_cold sample 12 | met |
 | whole circuit, endpoint error at 8, 64, 128, 192, 247, tt | at most 0.5 LSB | 0.028 LSB | tt | met |
-| whole circuit, endpoint error, every corner | at most 0.5 LSB | 0.034 LSB | ss_cold | met |
+| whole circuit, endpoint error, every corner | at most 0.5 LSB | 0.036 LSB | sf_cold | met |
 | supply ramp to READY and OUT within 1 LSB | at most 2 ms | 1.165 ms | ss_cold | met |
-| supply ramp to VREF within 1/256 | at most 2 ms | 0.458 ms | ss_cold | met |
-| offset after calibration, 20 mismatch runs per corner | within 1.5 mV | 0.771 mV | ss_cold sample 13 | met |
-| offset before trim (printed beside it) | none | -2.65 to 1.49 mV | | stretch |
-| full-scale box TC, 0 to 70 C, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 226.6 ppm/C | fs_hot, 1.62 V | met |
-| full-scale line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.916 %/V | fs_hot | missed, stretch |
-| code step 16 to 240 into 10 pF, to 0.5 LSB | at most 20 us | 8.70 us | ss_cold | met |
-| reference buffer phase margin, string load | at least 55 deg | 68.6 deg | ff_hot | met |
+| supply ramp to VREF within 1/256 | at most 2 ms | 0.814 ms | sf_cold | met |
+| offset after calibration, 20 mismatch runs per corner | within 1.5 mV | 0.714 mV | ss_cold sample 7 | met |
+| offset before trim (printed beside it) | none | -2.50 to 0.75 mV | | stretch |
+| full-scale box TC, 0 to 70 C, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 163.5 ppm/C | fs_hot, 1.62 V | met |
+| full-scale line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.442 %/V | ff_hot | met, stretch |
+| code step 16 to 240 into 10 pF, to 0.5 LSB | at most 20 us | 8.73 us | ss_cold | met |
+| reference buffer phase margin, string load | at least 55 deg | 82.9 deg | ff_hot | met |
 | output buffer phase margin, 10 pF, codes 8, 128, 247 | at least 55 deg | 76.6 deg | fs_hot | met |
-| supply current after ready, tt | at most 20 uA | 8.51 uA | tt | met |
-| full-scale output noise, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 343 uVrms | ss_cold | met, stretch |
-| model RMS INL less transistor RMS INL, mean of 20 runs at tt | within 0.15 LSB | 0.0037 LSB | tt | met |
-| failures of the self-checking logic bench (395 cases) | 0 | 0 | RTL | met |
-| unknown outputs after reset in Icarus (17 starts) | 0 | 0 | RTL | met |
+| supply current after ready, tt | at most 20 uA | 8.52 uA | tt | met |
+| full-scale output noise, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 257 uVrms | ss_cold | met, stretch |
+| model RMS INL less transistor RMS INL, mean of 20 runs at tt | within 0.15 LSB | 0.0008 LSB | tt | met |
+| failures of the self-checking logic bench (395 cases, 5,135 wakes) | 0 | 0 | RTL | met |
+| unknown outputs after reset in Icarus | 0 | 0 | RTL | met |
 | violations left by the stock OpenROAD flow | 0 | 0 | flow | met |
-| worst setup or hold slack, slow corner, 5% derate | at least 0 ns | 0.144 ns | ss, 1.60 V, 100 C | met |
-| worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.070 ns | ff, 1.95 V, -40 C | met |
+| worst setup or hold slack, slow corner, 5% derate | at least 0 ns | 0.228 ns | ss, 1.60 V, 100 C | met |
+| worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.085 ns | ff, 1.95 V, -40 C | met |
 
 The project's own rows in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| endpoint INL at fs_hot, 20 mismatch runs | at most 0.5 LSB | 0.108 LSB | fs_hot sample 17 | met |
-| output buffer pair VSD at code 8, 20 runs per corner | at least 5 kT/q | 7.29 kT/q | fs_hot sample 14 | met |
-| INL staircase against an operating point at code 128 | within 50 uV | 17.4 uV | ss_cold sample 14 | met |
-| INL staircase against an operating point at code 9 | within 50 uV | 5.6 uV | ss_cold sample 14 | met |
+| endpoint INL at fs_hot, 20 mismatch runs | at most 0.5 LSB | 0.134 LSB | fs_hot sample 12 | met |
+| output buffer pair VSD at code 8, 20 runs per corner | at least 5 kT/q | 7.23 kT/q | fs_hot sample 7 | met |
+| INL staircase against an operating point at code 128 | within 50 uV | 14.3 uV | ss_cold sample 14 | met |
+| INL staircase against an operating point at code 9 | within 50 uV | 6.1 uV | ss_cold sample 7 | met |
 | supply ramp to READY and OUT within 1 LSB, 3 mismatch runs at tt | at most 2 ms | 1.165 ms | tt sample 2 | met |
-| supply ramp to VREF within 1/256, 3 mismatch runs at tt | at most 2 ms | 0.372 ms | tt sample 1 | met |
-| change of OUT and of VREF over the last 300 us before the code sequence | at most 100 uV | 0 uV | every corner | met |
+| supply ramp to VREF within 1/256, 3 mismatch runs at tt | at most 2 ms | 0.373 ms | tt sample 2 | met |
+| change of OUT and of VREF over the last 300 us before the code sequence | at most 100 uV | 5.2 uV | sf_cold | met |
 | output buffer phase margin with DR13's 10 degrees over 55 | at least 65 deg | 76.6 deg | fs_hot | met |
-| transistor RMS INL over the model's expected RMS INL, mean of 20 runs at tt | 0.75 to 1.33 | 0.910 | tt | met |
+| transistor RMS INL over the model's expected RMS INL, mean of 20 runs at tt | 0.75 to 1.33 | 0.949 | tt | met |
 | output buffer trim step at mid scale, no mismatch | 0.6 to 1.0 mV | 0.868 mV | ff_hot (0.835 mV at least) | met |
+| full-scale box TC with 20% margin (DR14), at 1.62, 1.8 and 1.98 V | at most 200 ppm/C | 163.5 ppm/C | fs_hot, 1.62 V | met |
+| full-scale line regulation held as a gate (DR14) | at most 0.5 %/V | 0.442 %/V | ff_hot | met |
+| supply ramp to VREF within VREF/256, reference and bias alone (DR15) | at most 1.0 ms | 0.670 ms | sf_cold | met |
+| reference voltage | 0.45 to 0.72 V | 0.483 to 0.700 V | sf_cold, fs_hot | met |
+| reference current, no cap, not below its 34.7 pA at sf_cold before the resize | at least 0.0347 nA | 0.0548 nA | sf_cold | met |
+| reference buffer phase margin with 10 degrees over 55 (DR20) | at least 65 deg | 82.9 deg | ff_hot | met |
+| supply current with PD high, tt | at most 50 nA | 5.98 nA | tt | met |
+| supply current with PD high, every corner | printed | 1.84 to 462 nA | ff_hot highest | printed |
+| OUT with PD high | at most 1 mV | 0.66 uV | fs_hot | met |
+| PD rising to READY low, without a clock edge | at most 2 us | 0.96 us | ff_hot | met |
+| PD falling to READY high and OUT within 1 LSB | at most 2 ms | 1.029 ms | fs_hot | met |
+| change of TRIM over power-down and wake | 0 | 0 | every corner | met |
+| change of OUT at codes 8, 128, 247 over the wake | at most 0.5 LSB | 0.023 LSB | sf_cold | met |
 | core_inl of `signoff/dac_core.toml`, the drawn core alone, VTOP 1.04 V | at most 0.5 LSB | 8.9e-4 LSB | ff_hot | met |
 
 Other figures of the same run:
 
-| Figure | tt | ss_cold | ff_hot | fs_hot | Bench figure |
-|---|---|---|---|---|---|
-| VREF | 0.572 V | 0.492 V | 0.671 V | 0.691 V | `system.vref_final_v` |
-| VTOP (full span) | 0.900 V | 0.774 V | 1.055 V | 1.086 V | `system.vtop_final_v` |
-| reference current | 19.8 nA | 0.13 nA | 1.64 uA | 3.82 uA | `system.iref_na` |
-| supply current after ready | 8.51 uA | 6.98 uA | 12.4 uA | 14.4 uA | `system.iq_ua` |
-| final TRIM, nominal netlist | 15 | 15 | 15 | 15 | `system.trim` |
-| minimum supply, line regulation within 0.5 %/V | 1.30 V | 1.26 V | not reached | not reached | `linereg.vdd_min_v` |
-| loop gain at code 8, sample 1 | 90 | 81 | 90 | 68 | `inl.loop_gain_8` |
-| comparator decision level as a closed-loop offset, 20 mismatch runs | -0.357 to -0.253 mV | -0.344 to -0.225 mV | -0.379 to -0.281 mV | not run | `offset.decision_mv` |
+| Figure | tt | ss_cold | ff_hot | fs_hot | sf_cold | Bench figure |
+|---|---|---|---|---|---|---|
+| VREF | 0.577 V | 0.496 V | 0.678 V | 0.700 V | 0.483 V | `system.vref_final_v` |
+| VTOP (full span) | 0.899 V | 0.773 V | 1.056 V | 1.090 V | 0.753 V | `system.vtop_final_v` |
+| reference current | 32.4 nA | 0.219 nA | 2.85 uA | 6.96 uA | 54.8 pA | `vref_ramp.iref_na` |
+| reference current with PD high | 2.07 pA | 1.68 pA | 3.40 pA | 3.57 pA | 1.68 pA | `vref_ramp.iref_pd_pa` |
+| supply current after ready | 8.52 uA | 6.98 uA | 13.6 uA | 17.6 uA | 7.02 uA | `system.iq_ua` |
+| supply current with PD high | 5.98 nA | 1.84 nA | 462 nA | 200 nA | 1.86 nA | `system.ipd_na` |
+| PD falling to READY high and OUT within 1 LSB | 1.029 ms | 1.029 ms | 1.029 ms | 1.029 ms | 1.029 ms | `system.t_wake_ms` |
+| final TRIM, nominal netlist, before and after the wake | 15, 15 | 15, 15 | 15, 15 | 15, 15 | 15, 15 | `system.trim_pre`, `system.trim` |
+| minimum supply, line regulation within 0.5 %/V | 1.22 V | 1.24 V | 1.40 V | 1.46 V | 1.34 V | `linereg.vdd_min_v` |
+| loop gain at code 8, sample 1 | 98 | 88 | 97 | 74 | not run | `inl.loop_gain_8` |
+| comparator decision level as a closed-loop offset, 20 mismatch runs | -0.330 to -0.264 mV | -0.319 to -0.239 mV | -0.353 to -0.292 mV | not run | not run | `offset.decision_mv` |
 
 The drawn core is 193.0 um by 358.8 um, 69,241 um2 (`dac_core.area_um2` from lvs), with 6.7 pF of extracted wiring capacitance (`doc/notes/dac_core-layout.md`).
-The reference gives 0.572 V at tt rather than the 0.5 V first planned, and refbuf's divider (11 units, tapped 7 up) sets the span to 0.900 V from it.
-The span follows VREF over process, from 0.774 V at ss_cold to 1.086 V at fs_hot.
+The resized reference gives 0.577 V at tt, and refbuf's divider (14 units, tapped 9 up) sets the span to 0.899 V from it.
+The span follows VREF over process, from 0.753 V at sf_cold to 1.090 V at fs_hot.
+The supply current with PD high is leakage of devices that are off. At the hot corners most of it depends on the code held on the core's pins (the datasheet's power-down section gives the split).
 The notes in `doc/notes/` give the block-level figures, each with the bench that made it, and `doc/notes/crossings.md` the runs at the crossings of the operating ranges.
 
-That run of `.ci/run` took 52.2 minutes on 8 cores and 362 CPU-minutes (time's user figure).
-The 80 INL samples took 129 to 175 s each on the extracted core with all 8 cores busy (mean 159 s), and the 20 runs of the model bench 210 to 273 s each, of which 165 to 199 s is their own transistor INL run.
-Together these are 292 of the 362 CPU-minutes. The 7 whole-circuit runs took 205 to 238 s each, the 60 offset runs 4 to 7 s each, and the planted faults 53 s.
-Earlier clean-clone runs of 53456db, 55fd53a and 9f5e890 gave the same verdicts and the same figure in every row, in 50.5, 47.9 and 50.0 minutes and 363, 342 and 349 CPU-minutes; 9f5e890 added the decision-level probe to the offset bench, after the figures that it reads, and gave the same decision levels.
-This is over the project's budgets of 30 minutes on 8 cores, 180 CPU-minutes and 40 CPU-seconds an INL sample, and a 2-core machine would need about 180 minutes, over CI's 120.
+### CPU
+
+That run of `.ci/run` took 51.2 minutes on 8 cores and 346 CPU-minutes (time's user figure).
+The 80 INL samples took 112 to 153 s each on the extracted core with all 8 cores busy (mean 134 s), and the 20 runs of the model bench 143 to 194 s each. The 8 whole-circuit runs, now with power-down, the wake and more codes, took 263 to 357 s each, the 60 offset runs 7 to 10 s each, and the 5 planted faults 137 s (run times from the times of each run's deck and log files).
+The first clean-clone run of 44bf54c, which differed only in the pd_out row's unit check, took 49.6 minutes and 337 CPU-minutes with the same figure in every other row.
+
+The sf_cold corner and the power-down devices changed the cost as follows.
+
+| Measure | Before (d4df238) | After | How |
+|---|---|---|---|
+| INL sample at tt | 132 CPU-s | 130 CPU-s | `signoff sim signoff/anistringdac.toml inl --corner tt --samples 2 -j 2` under `/usr/bin/time`, both commits at once on this machine with two other simulations running; user time over two samples |
+| whole `.ci/run`, clean clone, empty HOME | 49.3 min, 327 CPU-min | 51.2 min, 346 CPU-min | `/usr/bin/time -v bash .ci/run`; before, as the design review records it |
+
+The power-down devices sit off in the INL bench and add few nodes, so its sample costs the same within this measurement. The whole CI grew by about 19 CPU-minutes: the whole-circuit run is 1.7 times longer for the power-down, the wake and the codes after it, and sf_cold adds nine uncornered rows' runs.
+This is still over the project's budgets of 30 minutes on 8 cores, 180 CPU-minutes and 40 CPU-seconds an INL sample, and a 2-core machine would need about 173 minutes, over CI's 120.
 The pending list carries the miss, and `doc/notes/inl-bench-dc-convergence.md` the attempts made on the INL bench so far.
 
 ## Planted faults
@@ -106,6 +133,7 @@ The pending list carries the miss, and `doc/notes/inl-bench-dc-convergence.md` t
 | `tests/faults/outbuf_nulling_resistor_short.patch` | the Miller nulling resistor typed at a tenth of its length (59.5 degrees left at fs_hot) | row pm_outbuf_margin |
 | `tests/faults/outbuf_trim_unit_half_length.patch` | the trim unit sources typed at half their length (trim step 1.76 to 1.98 mV), which moves the model's trim step | row trim_step |
 | `tests/faults/cal_ctrl_search_sense.patch` | the trim search keeps a bit on the wrong level of DIG | row logic_bench |
+| `tests/faults/cal_ctrl_wake_search.patch` | PD clears the trim search's registers with the sequencer, so every wake runs a new search | row logic_bench |
 | `tests/faults/dac_core_tap_strap_neighbour.patch` | the strap of each string row's first tap lands on the row's second unit | lvs of `signoff/dac_core.toml` |
 
 ## Use
@@ -113,7 +141,7 @@ The pending list carries the miss, and `doc/notes/inl-bench-dc-convergence.md` t
 The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout, OpenROAD with the stock OpenROAD flow in `$FLOW_HOME`, and the SKY130 kit in `$PDK_ROOT`. gdstk, numpy and matplotlib come from `requirements.txt`.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Run the whole circuit at the typical corner (supply ramp, calibration, code sequence):
+Run the whole circuit once at the typical corner, without mismatch samples (supply ramp, calibration, code sequence, power-down, wake and more codes):
 
     make main
 
@@ -142,7 +170,7 @@ Redraw the datasheet's plots from the last `signoff run` (`build/signoff/anistri
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block, the top level `anistringdac.sp`, and `dac_core.py`, which writes `dac_core.sp` |
 | `layout/` | `dac_core.py`, the gdstk script that draws the core into `build/gds/dac_core.gds`, and `plot.py`, which renders `doc/dac_core_layout.png` from it |
-| `rtl/` | `cal_ctrl.sv`, the start-up sequencer and trim search |
+| `rtl/` | `cal_ctrl.sv`, the start-up and power-down sequencer and trim search |
 | `flow/` | `flow.py`, which takes cal_ctrl through the stock OpenROAD flow and reads its reports, with the flow's design configuration, the SDC and a layout plot script |
 | `benches/` | ngspice decks, the command benches of the system (`system.py`) and of the model (`model.py`), the logic testbenches and their runner (`logic.py`), and the configurations for the crossings and the model's records |
 | `anistringdac/` | device tables (`tables.py` writes `tables/*.csv` from ngspice sweeps), the measurements (`measure.py`), the Python model (`model.py`), the command benches' common steps (`bench.py`) and the area estimate (`area.py`) |

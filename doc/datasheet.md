@@ -6,12 +6,13 @@ One LSB is VTOP / 256 and full scale (code 255) is 255 LSB. VTOP is not trimmed.
 
 | Corner | VREF | VTOP | LSB |
 |---|---|---|---|
-| tt | 0.572 V | 0.900 V | 3.51 mV |
-| ss_cold | 0.492 V | 0.774 V | 3.02 mV |
-| ff_hot | 0.671 V | 1.055 V | 4.12 mV |
-| fs_hot | 0.691 V | 1.086 V | 4.24 mV |
+| tt | 0.577 V | 0.899 V | 3.51 mV |
+| ss_cold | 0.496 V | 0.773 V | 3.02 mV |
+| ff_hot | 0.678 V | 1.056 V | 4.12 mV |
+| fs_hot | 0.700 V | 1.090 V | 4.26 mV |
+| sf_cold | 0.483 V | 0.753 V | 2.94 mV |
 
-Every figure in this sheet comes from the clean-clone CI run of c4b90af on 2026-12-25 (`signoff run signoff/anistringdac.toml`, which ended SIGNOFF PASS), unless it says otherwise. In that run dac_core is its Magic extraction with resistor mismatch active, and the other blocks are schematic netlists with junction areas and estimated wire loads. "Extracted core" in the tables below means exactly that mix. The model's figures are marked as the model's.
+Every figure in this sheet comes from the clean-clone CI run of 7e0720a on 2026-12-26 (`signoff run signoff/anistringdac.toml`, which ended SIGNOFF PASS), unless it says otherwise. In that run dac_core is its Magic extraction with resistor mismatch active, and the other blocks are schematic netlists with junction areas and estimated wire loads. "Extracted core" in the tables below means exactly that mix. The model's figures are marked as the model's.
 
 ## Pins
 
@@ -46,10 +47,11 @@ These nets run between cal_ctrl and the analog subcircuit and are not brought ou
 | temperature | 0 to 70 C |
 | clock | 32.768 kHz (30.5 us period) |
 | supply ramp as tested | 0 to VDD in 100 us, RST_N released 50 us after the ramp |
+| power-down as tested | PD high for 300 us after the code sequence, through a kit buffer |
 | output load as tested | 10 pF |
 | code and clock edges as tested | 5 ns, each through a kit buffer |
 
-The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C). The block benches were also run outside CI at eight crossings of the ranges (`make crossings`), which the notes on the crossing runs record.
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C) and sf_cold (slow NMOS, fast PMOS, 1.62 V, 0 C, high R and C). The block benches were also run outside CI at eight crossings of the ranges (`make crossings`), which the notes on the crossing runs record.
 
 ## Performance
 
@@ -57,54 +59,67 @@ The table gives every row of the specification with the worst figure over corner
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| `inl` endpoint INL, codes 8 to 247, 20 mismatch runs per corner | at most 0.5 LSB | 0.110 LSB | ff_hot sample 17 | extracted core | met |
+| `inl` endpoint INL, codes 8 to 247, 20 mismatch runs per corner | at most 0.5 LSB | 0.148 LSB | ss_cold sample 12 | extracted core | met |
 | `function_tt` endpoint error at 8, 64, 128, 192, 247, whole circuit | at most 0.5 LSB | 0.028 LSB | tt | extracted core | met |
-| `function` the same at every corner | at most 0.5 LSB | 0.034 LSB | ss_cold | extracted core | met |
+| `function` the same at every corner | at most 0.5 LSB | 0.036 LSB | sf_cold | extracted core | met |
 | `startup` supply ramp to READY and OUT within 1 LSB | at most 2 ms | 1.165 ms | ss_cold | extracted core | met |
-| `startup_ref` supply ramp to VREF within 1/256 | at most 2 ms | 0.458 ms | ss_cold | extracted core | met |
-| `offset_cal` offset at mid code after calibration, 20 runs per corner | within 1.5 mV | 0.771 mV | ss_cold sample 13 | schematic | met |
-| `offset_raw` offset before trim | none | -2.65 to 1.49 mV | 60 runs | schematic | printed |
-| `tc_fullscale` full-scale box TC, 0 to 70 C, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 226.6 ppm/C | fs_hot, 1.62 V | extracted core | met |
-| `line_reg` full-scale line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.916 %/V | fs_hot | extracted core | missed (stretch) |
-| `settle` code step 16 to 240 into 10 pF, to 0.5 LSB | at most 20 us | 8.70 us | ss_cold | extracted core | met |
-| `pm_refbuf` reference buffer phase margin, string load | at least 55 deg | 68.6 deg | ff_hot | extracted core | met |
+| `startup_ref` supply ramp to VREF within 1/256 | at most 2 ms | 0.814 ms | sf_cold | extracted core | met |
+| `offset_cal` offset at mid code after calibration, 20 runs per corner | within 1.5 mV | 0.714 mV | ss_cold sample 7 | schematic | met |
+| `offset_raw` offset before trim | none | -2.50 to 0.75 mV | 60 runs | schematic | printed |
+| `tc_fullscale` full-scale box TC, 0 to 70 C, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 163.5 ppm/C | fs_hot, 1.62 V | extracted core | met |
+| `line_reg` full-scale line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.442 %/V | ff_hot | extracted core | met (stretch) |
+| `settle` code step 16 to 240 into 10 pF, to 0.5 LSB | at most 20 us | 8.73 us | ss_cold | extracted core | met |
+| `pm_refbuf` reference buffer phase margin, string load | at least 55 deg | 82.9 deg | ff_hot | extracted core | met |
 | `pm_outbuf` output buffer phase margin, 10 pF, codes 8, 128, 247 | at least 55 deg | 76.6 deg | fs_hot | extracted core | met |
-| `supply_current` after READY, tt | at most 20 uA | 8.51 uA | tt | extracted core | met |
-| `noise` full scale, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 343 uVrms | ss_cold | extracted core | met (stretch) |
-| `model_agree` model RMS INL less transistor RMS INL, mean of 20 runs at tt | within 0.15 LSB | 0.0037 LSB | tt | model against extracted core | met |
-| `logic_bench` failures of the self-checking logic bench, 395 cases | 0 | 0 | | RTL | met |
-| `logic_reset` unknown outputs after reset, 17 starts | 0 | 0 | | RTL | met |
+| `supply_current` after READY, tt | at most 20 uA | 8.52 uA | tt | extracted core | met |
+| `noise` full scale, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 257 uVrms | ss_cold | extracted core | met (stretch) |
+| `model_agree` model RMS INL less transistor RMS INL, mean of 20 runs at tt | within 0.15 LSB | 0.0008 LSB | tt | model against extracted core | met |
+| `logic_bench` failures of the self-checking logic bench, 395 cases with 5,135 wakes | 0 | 0 | | RTL | met |
+| `logic_reset` unknown outputs after reset and power-down | 0 | 0 | | RTL | met |
 | `flow_violations` routing, antenna, slew, capacitance and fanout violations | 0 | 0 | | OpenROAD flow | met |
-| `slack_slow` worst setup or hold slack, ss 1.60 V 100 C, 5% derate | at least 0 ns | 0.144 ns | removal check at result[0] | OpenROAD flow | met |
-| `slack_fast` the same at ff 1.95 V -40 C | at least 0 ns | 0.070 ns | removal check at result[0] | OpenROAD flow | met |
+| `slack_slow` worst setup or hold slack, ss 1.60 V 100 C, 5% derate | at least 0 ns | 0.228 ns | asynchronous group | OpenROAD flow | met |
+| `slack_fast` the same at ff 1.95 V -40 C | at least 0 ns | 0.085 ns | asynchronous group | OpenROAD flow | met |
 
-Line regulation is a stretch row and gates nothing. It is missed at ff_hot (0.696 %/V) and fs_hot (0.916 %/V) because the reference's own output moves with the supply at those corners. It is met at tt (0.331 %/V) and ss_cold (0.282 %/V). The kit has no Liberty at 1.62 V and 70 C or at 1.98 V and 0 C, so the flow times the logic at the nearest views it offers, ss at 1.60 V and 100 C and ff at 1.95 V and -40 C. The fast view stops 30 mV short of 1.98 V.
+Line regulation is a stretch row, and the project's row line_reg_margin holds it as a gate at every corner. The kit has no Liberty at 1.62 V and 70 C or at 1.98 V and 0 C, so the flow times the logic at the nearest views it offers, ss at 1.60 V and 100 C and ff at 1.95 V and -40 C. The fast view stops 30 mV short of 1.98 V.
 
 The project adds these rows, from the same run:
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| `inl_fs_hot` endpoint INL at fs_hot, 20 runs | at most 0.5 LSB | 0.108 LSB | fs_hot sample 17 | extracted core | met |
-| `pair_headroom` output pair VSD at code 8, 20 runs per corner | at least 5 kT/q | 7.29 kT/q | fs_hot sample 14 | extracted core | met |
-| `stair_code128` INL staircase against an operating point, code 128 | within 50 uV | 17.4 uV | ss_cold sample 14 | extracted core | met |
-| `stair_code9` the same at code 9 | within 50 uV | 5.6 uV | ss_cold sample 14 | extracted core | met |
+| `inl_fs_hot` endpoint INL at fs_hot, 20 runs | at most 0.5 LSB | 0.134 LSB | fs_hot sample 12 | extracted core | met |
+| `pair_headroom` output pair VSD at code 8, 20 runs per corner | at least 5 kT/q | 7.23 kT/q | fs_hot sample 7 | extracted core | met |
+| `stair_code128` INL staircase against an operating point, code 128 | within 50 uV | 14.3 uV | ss_cold sample 14 | extracted core | met |
+| `stair_code9` the same at code 9 | within 50 uV | 6.1 uV | ss_cold sample 7 | extracted core | met |
 | `startup_mismatch` ramp to READY and OUT within 1 LSB, 3 runs at tt | at most 2 ms | 1.165 ms | tt sample 2 | extracted core | met |
-| `startup_ref_mismatch` ramp to VREF within 1/256, 3 runs at tt | at most 2 ms | 0.372 ms | tt sample 1 | extracted core | met |
-| `final_out_drift`, `final_vref_drift` change over the last 300 us of the hold | at most 100 uV | 0 uV | every corner | extracted core | met |
+| `startup_ref_mismatch` ramp to VREF within 1/256, 3 runs at tt | at most 2 ms | 0.373 ms | tt sample 2 | extracted core | met |
+| `final_out_drift`, `final_vref_drift` change over the last 300 us of the hold | at most 100 uV | 5.2 uV | sf_cold | extracted core | met |
 | `pm_outbuf_margin` output buffer phase margin with 10 degrees over the specification | at least 65 deg | 76.6 deg | fs_hot | extracted core | met |
-| `model_ratio` transistor RMS INL over the model's expected RMS INL, mean of 20 runs at tt | 0.75 to 1.33 | 0.910 | tt | model against extracted core | met |
+| `model_ratio` transistor RMS INL over the model's expected RMS INL, mean of 20 runs at tt | 0.75 to 1.33 | 0.949 | tt | model against extracted core | met |
 | `trim_step` output buffer trim step at mid scale | 0.6 to 1.0 mV | 0.835 to 0.868 mV | ff_hot highest | schematic | met |
+| `tc_margin` full-scale box TC at 1.62, 1.8 and 1.98 V | at most 200 ppm/C | 163.5 ppm/C | fs_hot, 1.62 V | extracted core | met |
+| `line_reg_margin` full-scale line regulation | at most 0.5 %/V | 0.442 %/V | ff_hot | extracted core | met |
+| `vref_startup` supply ramp to VREF within VREF/256, reference and bias alone | at most 1.0 ms | 0.670 ms | sf_cold | schematic | met |
+| `vref_range` reference voltage | 0.45 to 0.72 V | 0.483 to 0.700 V | sf_cold, fs_hot | schematic | met |
+| `reference_current` reference supply current, no cap | at least 0.0347 nA | 0.0548 nA | sf_cold | schematic | met |
+| `pm_refbuf_margin` reference buffer phase margin with 10 degrees over the specification | at least 65 deg | 82.9 deg | ff_hot | extracted core | met |
+| `pd_current` supply current with PD high, tt | at most 50 nA | 5.98 nA | tt | extracted core | met |
+| `pd_current_corners` the same at every corner | printed | 1.84 to 462 nA | ff_hot highest | extracted core | printed |
+| `pd_out` OUT with PD high | at most 1 mV | 0.66 uV | fs_hot | extracted core | met |
+| `pd_ready_drop` PD rising to READY low, no clock edge | at most 2 us | 0.96 us | ff_hot | extracted core | met |
+| `wake` PD falling to READY high and OUT within 1 LSB | at most 2 ms | 1.029 ms | fs_hot | extracted core | met |
+| `wake_trim` change of TRIM over power-down and wake | 0 | 0 | every corner | extracted core | met |
+| `wake_codes` change of OUT at codes 8, 128, 247 over the wake | at most 0.5 LSB | 0.023 LSB | sf_cold | extracted core | met |
 | core_inl (`signoff/dac_core.toml`), the drawn core alone, VTOP 1.04 V | at most 0.5 LSB | 8.9e-4 LSB | ff_hot | extracted core | met |
 
-The supply current after READY is 8.51 uA at tt, 6.98 uA at ss_cold, 12.4 uA at ff_hot and 14.4 uA at fs_hot (`system.iq_ua`). The reference itself draws 19.8 nA at tt, 0.13 nA at ss_cold, 1.64 uA at ff_hot and 3.82 uA at fs_hot (`system.iref_na`).
+The supply current after READY is 8.52 uA at tt, 6.98 uA at ss_cold, 13.6 uA at ff_hot, 17.6 uA at fs_hot and 7.02 uA at sf_cold (`system.iq_ua`). The reference itself draws 32.4 nA at tt, 0.219 nA at ss_cold, 2.85 uA at ff_hot, 6.96 uA at fs_hot and 54.8 pA at sf_cold, from its own supply source in its block bench (`vref_ramp.iref_na`, schematic).
 
-The offset bench also reads the comparator's decision level (`offset.decision_mv`). After READY it holds CAL and DIG_EN high with the final TRIM and ramps a probe current into the output buffer's first stage up and down; the same current, stepped with the loop closed, gives its weight in millivolts. The decision level is the closed-loop offset at which DIG changes. Over the 20 runs at each corner (schematic) it is -0.357 to -0.253 mV at tt (mean -0.311 mV), -0.344 to -0.225 mV at ss_cold (mean -0.294 mV) and -0.379 to -0.281 mV at ff_hot (mean -0.335 mV).
-The half-step unit that CAL switches in puts it at minus half a trim step (-0.419, -0.418 and -0.434 mV from row trim_step), and the means sit 0.10 to 0.12 mV above that. Of this shift, the digitizer's trip, about 0.42 V above the mid tap at tt, over the buffer's mid-scale gain of 74 dB accounts for about 0.08 mV; the plan's budget allows 0.1 mV.
-Every calibrated offset lies between 0.08 mV below its run's decision level and 1.055 mV above it (ss_cold sample 13, TRIM 15): the search's last decision resolves to within 0.1 mV, and the step from TRIM 15 to 16 spreads as the trim DNL note in the open items says.
+The offset bench also reads the comparator's decision level (`offset.decision_mv`). After READY it holds CAL and DIG_EN high with the final TRIM and ramps a probe current into the output buffer's first stage up and down; the same current, stepped with the loop closed, gives its weight in millivolts. The decision level is the closed-loop offset at which DIG changes. Over the 20 runs at each corner (schematic) it is -0.330 to -0.264 mV at tt (mean -0.299 mV), -0.319 to -0.239 mV at ss_cold (mean -0.281 mV) and -0.353 to -0.292 mV at ff_hot (mean -0.323 mV).
+The half-step unit that CAL switches in puts it at minus half a trim step (-0.419, -0.418 and -0.434 mV from row trim_step), and the means sit 0.11 to 0.14 mV above that. Of this shift, the digitizer's trip, about 0.42 V above the mid tap at tt, over the buffer's mid-scale gain of 74 dB accounts for about 0.08 mV; the plan's budget allows 0.1 mV.
+The calibrated offsets of the same runs lie within -0.44 to 0.71 mV (ss_cold), and the step from TRIM 15 to 16 spreads as the trim DNL note in the open items says.
 
 ![Endpoint INL against code over the 80 mismatch runs](plots/inl.png)
 
-![Full scale against temperature at the three supplies and four corners](plots/full_scale_tc.png)
+![Full scale against temperature at the three supplies and five corners](plots/full_scale_tc.png)
 
 ![Output buffer loop gain and phase at codes 8, 128 and 247](plots/loop_out.png)
 
@@ -114,13 +129,13 @@ Every calibrated offset lies between 0.08 mV below its run's decision level and 
 
 | Figure, 20 runs at tt | Least | Mean | Greatest |
 |---|---|---|---|
-| unit sigma fitted to the taps | 0.355 % | 0.388 % | 0.413 % |
-| model's expected RMS INL (mean over 400 model strings) | 0.027 LSB | 0.038 LSB | 0.052 LSB |
-| transistor RMS INL of the same sample | 0.014 LSB | 0.035 LSB | 0.050 LSB |
-| output noise, model's integral of the spectrum | 191.3 uVrms | 196.5 uVrms | 205.1 uVrms |
-| output noise, the noise bench's own total | 191.2 uVrms | 196.4 uVrms | 205.1 uVrms |
+| unit sigma fitted to the taps | 0.360 % | 0.390 % | 0.419 % |
+| model's expected RMS INL (mean over 400 model strings) | 0.026 LSB | 0.038 LSB | 0.069 LSB |
+| transistor RMS INL of the same sample | 0.018 LSB | 0.038 LSB | 0.084 LSB |
+| output noise, model's integral of the spectrum | 170.8 uVrms | 178.8 uVrms | 186.6 uVrms |
+| output noise, the noise bench's own total | 170.7 uVrms | 178.7 uVrms | 186.5 uVrms |
 
-`make model-records` runs the block part of the bench in 20 mismatch samples at each corner and draws 1,000 model DACs per corner from the pooled figures. These are the model's figures, not transistor runs (`doc/model_records.md`, made before the run named above on the same netlists):
+`make model-records` runs the block part of the bench in 20 mismatch samples at each corner and draws 1,000 model DACs per corner from the pooled figures. These are the model's figures, not transistor runs (`doc/model_records.md`). They were made on the netlists before the reference's resize and the power-down devices, and `make model-records` was not run again for this sheet:
 
 | Corner | Unit sigma | Untrimmed offset | Trim step | RMS INL, mean | Worst INL, median | Worst INL, 99.9th percentile | Calibrated offset, sigma | Calibrated offset, largest |
 |---|---|---|---|---|---|---|---|---|
@@ -129,7 +144,7 @@ Every calibrated offset lies between 0.08 mV below its run's decision level and 
 | ff_hot | 0.388 % | -0.82 +- 1.05 mV | 0.881 mV | 0.032 LSB | 0.060 LSB | 0.129 LSB | 0.251 mV | 0.441 mV |
 | fs_hot | 0.388 % | -0.61 +- 1.06 mV | 0.872 mV | 0.034 LSB | 0.065 LSB | 0.132 LSB | 0.259 mV | 0.436 mV |
 
-The model's calibrated offset counts the trim quantization alone, with every comparator decision taken as exact. The transistor runs of row offset_cal, which include the comparator, reach 0.771 mV.
+The model's calibrated offset counts the trim quantization alone, with every comparator decision taken as exact. The transistor runs of row offset_cal in the run named above, which include the comparator, reach 0.714 mV.
 
 ## Start-up
 
@@ -141,38 +156,58 @@ The SoC ramps VDD and releases RST_N. cal_ctrl synchronises RST_N and DIG with t
 | WAIT (bias and reference up) | 8, the first 6 with KICK | 1, then 0 | 0 | 0 | 10000 | 0 |
 | ARM (both inputs on the mid tap) | 2 | 0 | 1 | 1 | 10000 | 0 |
 | SAR, bit 4 down to bit 0 | 4 each | 0 | 1 | 1 | trial code | 0 |
+| SETTLE (wake with a kept trim, in place of ARM and SAR) | 22 | 0 | 0 | 0 | kept | 0 |
 | CLOSE (loop closed, digitizer off) | 2 | 0 | 0 | 0 | final | 0 |
 | DONE | until reset | 0 | 0 | 0 | final | 1 |
 
 Counted in rising clock edges after RST_N rises, KICK falls at edge 8, CAL and DIG_EN rise at 10 and fall at 32, and READY rises at 34 (1.04 ms at 32.768 kHz). The logic bench checks these edges in every case. The search needs the bias but not a settled reference, because both inputs of the follower sit on the mid tap. The code pins may change at any time, and OUT follows them once READY is high. In the system bench, measured from the start of the supply ramp:
 
-| Event | tt | ss_cold | ff_hot | fs_hot |
-|---|---|---|---|---|
-| VREF within 1/256 of its final value | 0.372 ms | 0.458 ms | 0.372 ms | 0.372 ms |
-| OUT within 1 LSB of its final value | 1.112 ms | 1.114 ms | 1.110 ms | 1.110 ms |
-| READY asserted | 1.165 ms | 1.165 ms | 1.165 ms | 1.165 ms |
-| final TRIM (no mismatch) | 15 | 15 | 15 | 15 |
+| Event | tt | ss_cold | ff_hot | fs_hot | sf_cold |
+|---|---|---|---|---|---|
+| VREF within 1/256 of its final value | 0.373 ms | 0.491 ms | 0.372 ms | 0.372 ms | 0.814 ms |
+| OUT within 1 LSB of its final value | 1.112 ms | 1.114 ms | 1.110 ms | 1.110 ms | 1.113 ms |
+| READY asserted | 1.165 ms | 1.165 ms | 1.165 ms | 1.165 ms | 1.165 ms |
+| final TRIM (no mismatch) | 15 | 15 | 15 | 15 | 15 |
 
-![Start-up of the whole circuit at tt](plots/startup.png)
+![Start-up, power-down and wake of the whole circuit at tt](plots/startup.png)
+
+## Power-down
+
+PD high turns every analog block off. The reference's supply is cut by a header and VREF is clamped to VSS, bias_gen's mirror and sinks are held off with its start-up kept armed, refbuf's and outbuf's bias and output devices are held off, OUT is pulled to VSS by a switch, and the digitizer's enable is gated. cal_ctrl clears its sequencer at once, without a clock edge, so READY, CAL and DIG_EN fall and KICK rises, and the SoC may stop CLK while PD is high. TRIM and the record of a finished search are cleared only by RST_N.
+
+When PD falls, cal_ctrl releases it through two flip-flops and starts at WAIT, so the reference restarts with its kick as at start-up. If a search has ended before, SETTLE replaces ARM and SAR with CAL and DIG_EN low and TRIM kept, and READY rises on the 34th rising clock edge after PD falls, as at start-up (1.01 to 1.04 ms at 32.768 kHz). If PD came before the first search ended, the wake runs the whole search.
+
+In the system bench PD is high from 2.4 to 2.7 ms, after the first code sequence, with code 247 held, and codes 8 and 128 follow the wake. The supply current is the average over the last 100 us of PD, from the transient, for the DAC and its logic's output buffers.
+
+| Figure | tt | ss_cold | ff_hot | fs_hot | sf_cold | Bench figure |
+|---|---|---|---|---|---|---|
+| supply current with PD high | 5.98 nA | 1.84 nA | 462 nA | 200 nA | 1.86 nA | `system.ipd_na` |
+| OUT with PD high | 0.18 uV | 0.12 uV | 0.53 uV | 0.66 uV | 0.09 uV | `system.out_pd_uv` |
+| PD rising to READY low | 0.92 us | 0.89 us | 0.96 us | 0.94 us | 0.90 us | `system.t_ready_drop_us` |
+| PD falling to READY high and OUT within 1 LSB | 1.029 ms | 1.029 ms | 1.029 ms | 1.029 ms | 1.029 ms | `system.t_wake_ms` |
+| TRIM before and after | 15, 15 | 15, 15 | 15, 15 | 15, 15 | 15, 15 | `system.trim_pre`, `system.trim` |
+| largest change of OUT at codes 8, 128, 247 over the wake | 0 LSB | 3e-5 LSB | 0 LSB | 0 LSB | 0.023 LSB | `system.wake_shift_lsb` |
+
+The limit of 50 nA holds at tt. At the hot corners the current is the leakage of devices that are off, most of it from the code that the SoC holds on the core's pins: in two variants of the pd_wake bench at ff_hot, run by hand outside the configuration, the analog top drew 77 nA at code 128 with TRIM 16, 399 nA at code 247 with TRIM 16 and 462 nA at code 247 with TRIM 15. READY falls within one tick of the co-simulated logic (1 us), and the netlist's path is one flip-flop's asynchronous set and one gate. The wake's time is set by the sequencer, because the reference is back within 0.61 ms of PD falling at sf_cold (`vref_ramp.t_vref_wake_ms`).
 
 ## Area
 
-The drawn core (string and tree) is 193.0 um by 358.8 um, 69,241 um2 as lvs reports it ([layout](dac_core_layout.png)). cal_ctrl after the stock OpenROAD flow is 160 cells in 1,733 um2 of design area (`flow.area_um2`), in a die of about 5,400 um2 ([layout](plots/cal_ctrl_layout.png), drawn by `flow/plot_layout.py`).
+The drawn core (string and tree) is 193.0 um by 358.8 um, 69,241 um2 as lvs reports it ([layout](dac_core_layout.png)). cal_ctrl after the stock OpenROAD flow is 166 cells in 1,914 um2 of design area (`flow.area_um2`), in a die of about 5,780 um2 ([layout](plots/cal_ctrl_layout.png), drawn by `flow/plot_layout.py`).
 
 The other analog blocks are not drawn yet, so their area is an estimate. `python3 -m anistringdac.area` sums the device areas of each schematic netlist in `ip/` (W times L plus the drain and source areas for a MOSFET, W times L for a res_high_po body, the plate plus 0.2 um on each side for a MIM capacitor). The same sum over the core's netlist, 10,857 um2 against its drawn 69,241 um2, gives the factor of 6.4 applied to the MOSFETs and resistors of the other blocks. MIM capacitors are taken at 1.2 times their area, because they sit on their own metal layers. Its output:
 
 | Block | Summed devices | MIM of that | Estimated area |
 |---|---|---|---|
-| vref_5t | 80 um2 | 0 um2 | 510 um2 |
-| bias_gen | 1,290 um2 | 19 um2 | 8,129 um2 |
-| refbuf | 1,488 um2 | 502 um2 | 6,890 um2 |
-| outbuf | 6,412 um2 | 3,069 um2 | 25,002 um2 |
-| digitizer | 69 um2 | 0 um2 | 437 um2 |
+| vref_5t | 170 um2 | 0 um2 | 1,081 um2 |
+| bias_gen | 1,294 um2 | 19 um2 | 8,155 um2 |
+| refbuf | 1,791 um2 | 502 um2 | 8,825 um2 |
+| outbuf | 6,415 um2 | 3,069 um2 | 25,024 um2 |
+| digitizer | 73 um2 | 0 um2 | 466 um2 |
 | dac_core | drawn | | 69,241 um2 |
-| analog total | | | 110,209 um2 |
+| analog total | | | 112,791 um2 |
 
-With the logic's design area the estimate is about 112,000 um2, or about 115,600 um2 with its whole die.
+With the logic's design area the estimate is about 114,700 um2, or about 118,600 um2 with its whole die.
 
 ## Plots
 
-`doc/plots.py` writes the PNGs in `doc/plots/` from the run folders of a signoff build, and each plot names its bench, corner, netlist and run. These were made from the run named above with `python3 doc/plots.py CI_BUILD --label "clean-clone CI run of c4b90af"`, where CI_BUILD is that run's `build/signoff/anistringdac`. After a local `signoff run`, `make plots` redraws them from `build/signoff/anistringdac`.
+`doc/plots.py` writes the PNGs in `doc/plots/` from the run folders of a signoff build, and each plot names its bench, corner, netlist and run. These were made from the run named above with `python3 doc/plots.py CI_BUILD --label "clean-clone CI run of 7e0720a"`, where CI_BUILD is that run's `build/signoff/anistringdac`. After a local `signoff run`, `make plots` redraws them from `build/signoff/anistringdac`.
