@@ -56,9 +56,10 @@ module cal_ctrl_reset_tb;
   endtask
 
   // Reset is asserted a quarter cycle after a falling edge, away from both clock edges.
-  task automatic assert_reset();
+  task automatic assert_reset(input bit with_pd = 1'b0);
     #(HALF_PERIOD_NS / 2);
     rst_n = 1'b0;
+    if (with_pd) pd = 1'b1;
     #1;
     check_reset_values();
     repeat (RESET_CYCLES) begin
@@ -184,15 +185,7 @@ module cal_ctrl_reset_tb;
   // Both rise or fall in one time step, then are released together or either one first.
   task automatic reset_and_pd(input string name, input int rst_lead, input int pd_lead);
     @(negedge clk);
-    #(HALF_PERIOD_NS / 2);
-    rst_n = 1'b0;
-    pd = 1'b1;
-    #1;
-    check_reset_values();
-    repeat (RESET_CYCLES) begin
-      @(negedge clk);
-      check_reset_values();
-    end
+    assert_reset(1'b1);
 
     #(HALF_PERIOD_NS / 2);
     if (rst_lead > 0) begin
