@@ -188,7 +188,7 @@ In the system bench PD is high from 2.4 to 2.7 ms, after the first code sequence
 | TRIM before and after | 15, 15 | 15, 15 | 15, 15 | 15, 15 | 15, 15 | `system.trim_pre`, `system.trim` |
 | largest change of OUT at codes 8, 128, 247 over the wake | 0 LSB | 3e-5 LSB | 0 LSB | 0 LSB | 0.023 LSB | `system.wake_shift_lsb` |
 
-The limit of 50 nA holds at tt. At the hot corners the current is the leakage of devices that are off, most of it from the code that the SoC holds on the core's pins: in two variants of the pd_wake bench at ff_hot, run by hand outside the configuration, the analog top drew 77 nA at code 128 with TRIM 16, 399 nA at code 247 with TRIM 16 and 462 nA at code 247 with TRIM 15. READY falls within one tick of the co-simulated logic (1 us), and the netlist's path is one flip-flop's asynchronous set and one gate. The wake's time is set by the sequencer, because the reference is back within 0.61 ms of PD falling at sf_cold (`vref_ramp.t_vref_wake_ms`).
+The limit of 50 nA holds at tt. At the hot corners the current is the leakage of devices that are off, most of it from the code that the SoC holds on the core's pins: pd_wake at ff_hot (schematic blocks, extracted core) draws 77 nA at code 128 with TRIM 16, and two variants of it run by hand outside the configuration drew 399 nA at code 247 with TRIM 16 and 462 nA at code 247 with TRIM 15. READY falls within one tick of the co-simulated logic (1 us), and the netlist's path is one flip-flop's asynchronous set and one gate. The wake's time is set by the sequencer, because the reference is back within 0.61 ms of PD falling at sf_cold (`vref_ramp.t_vref_wake_ms`).
 
 ## Area
 
