@@ -56,6 +56,16 @@ module cal_ctrl_reset_tb;
   endtask
 
   // Reset is asserted a quarter cycle after a falling edge, away from both clock edges.
+  // A random state, then two cycles from it with the outputs checked.
+  task automatic deposit_and_run(input int seed);
+    @(negedge clk);
+    deposit(seed);
+    repeat (2) begin
+      @(negedge clk);
+      check_known();
+    end
+  endtask
+
   task automatic assert_reset(input bit with_pd = 1'b0);
     #(HALF_PERIOD_NS / 2);
     rst_n = 1'b0;
@@ -259,21 +269,11 @@ module cal_ctrl_reset_tb;
     // RANDOM STARTS
     // Each seed is cleared once by rst_n and once by PD alone, which keeps the random trim.
     for (int seed = 1; seed <= SEEDS; seed++) begin
-      @(negedge clk);
-      deposit(seed);
-      repeat (2) begin
-        @(negedge clk);
-        check_known();
-      end
+      deposit_and_run(seed);
       assert_reset();
       release_and_run($sformatf("random start, seed %0d", seed));
 
-      @(negedge clk);
-      deposit(seed);
-      repeat (2) begin
-        @(negedge clk);
-        check_known();
-      end
+      deposit_and_run(seed);
       assert_pd();
       check_known();
       #(HALF_PERIOD_NS / 2);
