@@ -45,13 +45,13 @@ signoff: build
 # Shortest benches at the crossings of the specification's ranges, outside CI.
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc,fs_hot_lv,fs_cold,sf_hot,sf_cold
 crossings: build
-	signoff sim benches/crossings.toml vref_ramp tc linereg pd_wake bias_dc refbuf_dc core_dc outbuf_dc digitizer_dc loop_ref loop_out \
+	signoff sim benches/system/crossings.toml vref_ramp tc linereg pd_wake bias_dc refbuf_dc core_dc outbuf_dc digitizer_dc loop_ref loop_out \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # The model's INL and calibrated-offset distributions at every corner, outside CI.
 RECORD_CORNERS := tt,ss_cold,ff_hot,fs_hot
 model-records: build
-	signoff sim benches/model_records.toml model_blocks --corner $(RECORD_CORNERS) --samples 20 -j $(JOBS) --out build/model_records
+	signoff sim benches/system/model_records.toml model_blocks --corner $(RECORD_CORNERS) --samples 20 -j $(JOBS) --out build/model_records
 	$(PYTHON) -m anistringdac.model records build/model_records/spec/model_blocks > build/model_records.md
 	mv build/model_records.md doc/model_records.md
 

@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+SYSTEM = BENCHES / "system"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 FAILED = re.compile(r"^\s*((Error|Fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|Message: .*(failed|mismatched)|"
                     r"This VVP simulation|no such vector|Transient op", re.M)
@@ -12,15 +14,15 @@ FAILED = re.compile(r"^\s*((Error|Fatal)\b(?!\s*=)|error:)|simulation\(s\) abort
 
 def deck(name):
     """The deck with the benches' own includes read in, and the models and cells of this run ahead of it."""
-    title, body = (ROOT / "benches" / name).read_text().split("\n", 1)
+    title, body = (SYSTEM / name).read_text().split("\n", 1)
     header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
     return f"{title}\n{header}{_included(body)}"
 
 
-def _included(text):
+def _included(text, folder=SYSTEM):
     def one(match):
-        path = (ROOT / "benches" / match[1]).resolve()
-        return _included(path.read_text()) if path.parent == ROOT / "benches" else f".include {path}"
+        path = (folder / match[1]).resolve()
+        return _included(path.read_text(), path.parent) if path.is_relative_to(BENCHES) else f".include {path}"
 
     # ngspice lowers the case of a path in sim_args, so the logic is named by a link in the run's folder.
     text = text.replace("$ROOT/build/cal_ctrl.vvp", "./cal_ctrl.vvp")
@@ -42,7 +44,7 @@ def simulate(name, text):
 
 def deck_param(name, param):
     """A number from a .param line of a bench deck, with its SPICE scale suffix."""
-    found = re.findall(rf"(?mi)^\.param\b.*?\b{param}=([0-9.eE+-]+)(meg|[tgkmunpf])?\b", (ROOT / "benches" / name).read_text())
+    found = re.findall(rf"(?mi)^\.param\b.*?\b{param}=([0-9.eE+-]+)(meg|[tgkmunpf])?\b", (SYSTEM / name).read_text())
     if len(found) != 1:
         sys.exit(f"{_bench()}: {name} sets {param} {len(found)} times, not once")
     number, suffix = found[0]

@@ -2,28 +2,8 @@ from pathlib import Path
 
 import gdstk
 
-# LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLY_RES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-RPM = (86, 20)
-LVTN = (125, 44)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+from draw import (DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, POLY_RES,
+                  PSDM, RPM, TAP, VIA1, Drawing)
 
 BITS = 8
 ROWS = 16                  # string rows, one segment of 16 units each
@@ -38,57 +18,6 @@ Y_BOTTOM = -10.5           # tree columns
 Y_TOP = (ROWS - 1) * ROW_PITCH + 10.5
 GATE_Y = -15.2             # complement inverters
 SUPPLY_X = -25.0
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((grid(x0), grid(x1)))
-        y0, y1 = sorted((grid(y0), grid(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        kind = TEXT[layer]
-        self.cell.add(gdstk.Label(text, (grid(x), grid(y)), layer=kind[0], texttype=kind[1]))
-
-    # VIAS
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.15)
-        self.box(MET1, x - 0.16, y - 0.145, x + 0.16, y + 0.145)
-        self.box(MET2, x - 0.16, y - 0.14, x + 0.16, y + 0.14)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.2)
-        self.box(MET2, x - 0.3, y - 0.14, x + 0.3, y + 0.14)
-        self.box(MET3, x - 0.3, y - 0.25, x + 0.3, y + 0.25)
-
-    def via3(self, x, y):
-        self.square(VIA3, x, y, 0.2)
-        self.box(MET3, x - 0.3, y - 0.25, x + 0.3, y + 0.25)
-        self.box(MET4, x - 0.3, y - 0.25, x + 0.3, y + 0.25)
-
-    def strap_contact(self, x, y):
-        """A poly line up to its met3 strap, no wider than the line's own met3."""
-        self.poly_contact(x, y)
-        self.box(MET1, x - 0.145, y - 0.16, x + 0.145, y + 0.16)
-        self.square(VIA1, x, y, 0.15)
-        self.box(MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-        self.square(VIA2, x, y, 0.2)
-
-    def poly_contact(self, x, y):
-        self.square(LICON, x, y, 0.17)
-        self.square(NPC, x, y, 0.37)
-        self.box(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-        self.square(MCON, x, y, 0.17)
 
 
 # STRING

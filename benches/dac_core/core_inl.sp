@@ -1,5 +1,5 @@
 dac_core endpoint INL at TAP over codes 8 to 247, core alone
-.include static_pins.inc
+.include ../system/static_pins.inc
 
 * VTOP at the top of its process span, where the tree leaks most, behind the reference buffer's
 * closed-loop output resistance.

@@ -1,5 +1,5 @@
 anistringdac full-scale output noise, code 255, 1 Hz to 100 kHz
-.include ../ip/anistringdac.sp
+.include ../../ip/anistringdac.sp
 .include static_pins.inc
 
 * The supply is the noise analysis's nominal input; only the output noise is read.

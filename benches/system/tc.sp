@@ -1,5 +1,5 @@
 anistringdac full-scale temperature coefficient, code 255, untrimmed
-.include ../ip/anistringdac.sp
+.include ../../ip/anistringdac.sp
 .include static_pins.inc
 
 vdd vdd 0 {vdd}

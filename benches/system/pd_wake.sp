@@ -1,5 +1,5 @@
 anistringdac power-down current and wake time, code 128 into 10 pF
-.include ../ip/anistringdac.sp
+.include ../../ip/anistringdac.sp
 
 * SUPPLIES
 * The DAC's supply is measured alone; the pin drivers stand in for the logic on a supply of their own.

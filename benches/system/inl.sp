@@ -1,5 +1,5 @@
 anistringdac endpoint INL over codes 8 to 247, trim at 10000
-.include ../ip/anistringdac.sp
+.include ../../ip/anistringdac.sp
 .include code_buffers.inc
 
 vdd vdd 0 {vdd}

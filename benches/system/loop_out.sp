@@ -1,5 +1,5 @@
 anistringdac output buffer loop gain into 10 pF at codes 8, 128 and 247
-.include ../ip/anistringdac.sp
+.include ../../ip/anistringdac.sp
 .include fixed_levels.inc
 .option klu
 

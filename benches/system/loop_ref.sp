@@ -1,5 +1,5 @@
 anistringdac reference buffer loop gain with the string as its load, at codes 8, 128 and 247
-.include ../ip/anistringdac.sp
+.include ../../ip/anistringdac.sp
 .include fixed_levels.inc
 .options reltol=1e-6 vntol=1n klu
 

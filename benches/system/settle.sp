@@ -1,5 +1,5 @@
 anistringdac code step 16 to 240 and back into 10 pF
-.include ../ip/anistringdac.sp
+.include ../../ip/anistringdac.sp
 .include static_pins.inc
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 anistringdac full-scale line regulation, code 255, supply swept downward
-.include ../ip/anistringdac.sp
+.include ../../ip/anistringdac.sp
 .include static_pins.inc
 
 vdd vdd 0 {vdd}

@@ -7,8 +7,8 @@ from pathlib import Path
 RTL = "rtl/cal_ctrl.sv"
 TABLE = "tests/cases/offsets.txt"
 MODES = {
-    "logic": ("benches/cal_ctrl_tb.sv", "failures"),
-    "reset": ("benches/cal_ctrl_reset_tb.sv", "unknown_outputs"),
+    "logic": ("benches/logic/cal_ctrl_tb.sv", "failures"),
+    "reset": ("benches/logic/cal_ctrl_reset_tb.sv", "unknown_outputs"),
 }
 
 # Icarus warns that a forced register takes its value once, which is what the reset test wants.
@@ -39,7 +39,7 @@ def run(command, log):
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in MODES:
-        fail("usage: python3 benches/logic.py logic|reset")
+        fail("usage: python3 benches/logic/logic.py logic|reset")
     mode = sys.argv[1]
     bench, figure = MODES[mode]
 

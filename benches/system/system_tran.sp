@@ -1,5 +1,5 @@
 anistringdac system bench, transient: supply ramp, reset, calibration, a code sequence, power-down, wake and more codes
-.include ../ip/anistringdac.sp
+.include ../../ip/anistringdac.sp
 
 .include supply_clock_reset.inc
 .include code_buffers.inc

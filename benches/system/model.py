@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from anistringdac import measure, model  # noqa: E402
 from anistringdac.bench import deck, simulate, value  # noqa: E402
 
@@ -42,7 +42,7 @@ def block_parameters(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(prog="python3 benches/model.py")
+    parser = argparse.ArgumentParser(prog="python3 benches/system/model.py")
     parser.add_argument("--blocks", action="store_true", help="block runs and parameters only, for the model's records")
     blocks_only = parser.parse_args().blocks
     folder = Path(os.environ["SIGNOFF_DIR"])

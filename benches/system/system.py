@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from anistringdac import measure  # noqa: E402
 from anistringdac.bench import ROOT, deck, deck_param, simulate, value  # noqa: E402
 

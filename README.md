@@ -169,10 +169,10 @@ Redraw the datasheet's plots from the last `signoff run` (`build/signoff/anistri
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block, the top level `anistringdac.sp`, and `dac_core.py`, which writes `dac_core.sp` |
-| `layout/` | `dac_core.py`, the gdstk script that draws the core into `build/gds/dac_core.gds`, and `plot.py`, which renders `doc/dac_core_layout.png` from it |
+| `layout/` | one gdstk script a drawn block (`dac_core.py` draws the core into `build/gds/dac_core.gds`), the layer table and drawing helpers that they share (`draw.py`), and `plot.py`, which renders the layout plots |
 | `rtl/` | `cal_ctrl.sv`, the start-up and power-down sequencer and trim search |
 | `flow/` | `flow.py`, which takes cal_ctrl through the stock OpenROAD flow and reads its reports, with the flow's design configuration, the SDC and a layout plot script |
-| `benches/` | ngspice decks, the command benches of the system (`system.py`) and of the model (`model.py`), the logic testbenches and their runner (`logic.py`), and the configurations for the crossings and the model's records |
+| `benches/` | a folder of each block's own benches (`vref_5t/`, `bias_gen/`, `refbuf/`, `dac_core/`, `outbuf/`, `digitizer/`), `system/` with the whole-circuit decks, their includes and the command benches of the system (`system.py`) and of the model (`model.py`) with the configurations for the crossings and the model's records, and `logic/` with the logic testbenches and their runner (`logic.py`) |
 | `anistringdac/` | device tables (`tables.py` writes `tables/*.csv` from ngspice sweeps), the measurements (`measure.py`), the Python model (`model.py`), the command benches' common steps (`bench.py`) and the area estimate (`area.py`) |
 | `signoff/` | the configurations (`anistringdac.toml` of kind models, `dac_core.toml` of kind analog for the drawn core), the copies of the locked limits, and the pending list |
 | `tests/` | Python tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
