@@ -4,9 +4,10 @@ BITS = 8
 UNIT = "sky130_fd_pr__res_high_po w=2.85 l=14.2"
 
 
-def mosfet(name, drain, gate, source, bulk, kind, width, length):
-    area, perimeter = 0.29 * width, 2 * width + 0.58
-    return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind} w={width} l={length} "
+def mosfet(name, drain, gate, source, bulk, kind, width, length, fingers=1):
+    area, perimeter = 0.29 * width, 2 * width + 0.58 * fingers
+    shape = f" nf={fingers}" if fingers > 1 else ""
+    return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind} w={width} l={length}{shape} "
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
@@ -37,10 +38,11 @@ def netlist():
     lines.append("")
 
     lines.append("* COMPLEMENTS")
-    lines.append("* one inverter a bit, each line drives up to 256 gates")
+    lines.append("* One inverter a bit, each line drives up to 256 gates. L 0.5 keeps the off device's leakage")
+    lines.append("* small with PD high at the hot corners, and two fingers a side keep about the drive of L 0.15.")
     for bit in range(BITS):
-        lines.append(mosfet(f"xinv{bit}n", f"code{bit}_n", f"CODE{bit}", "VSS", "VSS", "nfet_01v8", 1, 0.15))
-        lines.append(mosfet(f"xinv{bit}p", f"code{bit}_n", f"CODE{bit}", "VDD", "VDD", "pfet_01v8", 2, 0.15))
+        lines.append(mosfet(f"xinv{bit}n", f"code{bit}_n", f"CODE{bit}", "VSS", "VSS", "nfet_01v8", 3, 0.5, 2))
+        lines.append(mosfet(f"xinv{bit}p", f"code{bit}_n", f"CODE{bit}", "VDD", "VDD", "pfet_01v8", 6, 0.5, 2))
     lines.append("")
 
     lines.append("* TREE")

@@ -16,7 +16,9 @@ TREE_X = 88.0
 COLUMN_WIDTH = 6.6
 Y_BOTTOM = -10.5           # tree columns
 Y_TOP = (ROWS - 1) * ROW_PITCH + 10.5
-GATE_Y = -15.2             # complement inverters
+GATE_Y = -17.5             # complement inverters
+INVERTER_N = 3.0
+INVERTER_P = 6.0
 SUPPLY_X = -25.0
 
 
@@ -181,32 +183,26 @@ def column(draw, x, level):
         draw.box(MET3, x + gate - 0.165, contacts[0] - 0.165, x + gate + 0.165, contacts[-1] + 0.165)
 
     # complement inverter
-    draw.box(DIFF, x + 1.2, GATE_Y - 0.6, x + 2.2, GATE_Y + 0.75)
-    draw.box(DIFF, x + 3.4, GATE_Y - 0.6, x + 5.4, GATE_Y + 0.75)
-    draw.box(NSDM, x + 1.075, GATE_Y - 0.725, x + 2.325, GATE_Y + 0.875)
-    draw.box(PSDM, x + 3.275, GATE_Y - 0.725, x + 5.525, GATE_Y + 0.875)
-    draw.box(POLY, x + 1.07, GATE_Y, x + 5.53, GATE_Y + 0.15)
-    draw.box(POLY, x + 2.45, GATE_Y - 0.11, x + 2.82, GATE_Y + 0.26)
-    draw.box(NPC, x + 2.45, GATE_Y - 0.11, x + 2.82, GATE_Y + 0.26)
-    draw.box(LICON, x + 2.55, GATE_Y - 0.01, x + 2.72, GATE_Y + 0.16)
-    draw.box(LI, x + 2.55, GATE_Y - 0.1, x + 2.72, GATE_Y + 0.25)
-    draw.box(MCON, x + 2.55, GATE_Y - 0.01, x + 2.72, GATE_Y + 0.16)
-    draw.box(MET1, x + 2.47, GATE_Y - 0.07, x + 2.8, GATE_Y + 0.22)
-    for contact in (1.35, 1.88, 3.55, 4.0, 4.45, 4.9):
-        for low in (GATE_Y - 0.45, GATE_Y + 0.45):
-            draw.box(LICON, x + contact, low, x + contact + 0.17, low + 0.17)
-    draw.box(LI, x + 1.27, GATE_Y + 0.45, x + 5.15, GATE_Y + 0.62)
-    draw.box(LI, x + 1.27, GATE_Y - 0.45, x + 2.13, GATE_Y - 0.28)
-    draw.box(LI, x + 3.47, GATE_Y - 0.45, x + 5.15, GATE_Y - 0.28)
-    draw.box(LI, x + 1.6, GATE_Y - 1.565, x + 1.77, GATE_Y - 0.28)
-    draw.box(LI, x + 4.2, GATE_Y - 2.565, x + 4.37, GATE_Y - 0.28)
-    draw.box(MCON, x + 1.6, GATE_Y - 1.485, x + 1.77, GATE_Y - 1.315)
-    draw.box(MCON, x + 4.2, GATE_Y - 2.485, x + 4.37, GATE_Y - 2.315)
-    draw.box(MCON, x + 1.6, GATE_Y + 0.45, x + 1.77, GATE_Y + 0.62)
-    draw.box(MET1, x + 1.57, GATE_Y + 0.39, x + 1.8, complement_y + 0.145)
+    # Two fingers of L 0.5 each side, so an off device leaks little with PD high at the hot corners.
+    low = draw.mosfet(x + 0.85, GATE_Y, "n", INVERTER_N, 0.5, 2)
+    high = draw.mosfet(x + 3.35, GATE_Y, "p", INVERTER_P, 0.5, 2)
+    draw.box(MET1, low.gates[-1], low.bar - 0.145, x + 2.8, low.bar + 0.145)
+    draw.box(MET1, x + 2.47, high.bar - 0.145, high.gates[0], high.bar + 0.145)
+    vss_y, vdd_y = GATE_Y - 1.4, GATE_Y - 2.4
+    for source in (low.columns[0], low.columns[2]):
+        draw.box(MET1, source - 0.115, vss_y, source + 0.115, GATE_Y + 0.2)
+    for source in (high.columns[0], high.columns[2]):
+        draw.box(LI, source - 0.085, vdd_y - 0.165, source + 0.085, GATE_Y + 0.2)
+        draw.square(MCON, source, vdd_y, 0.17)
+    for device in (low, high):
+        drain = device.columns[1]
+        draw.via1(drain, GATE_Y + 0.4)
+        draw.via1(drain, complement_y)
+        draw.box(MET2, drain - 0.16, GATE_Y + 0.26, drain + 0.16, complement_y + 0.14)
 
     # CODE pin on met2, from the bottom edge to the inverter's gate and the CODE line
-    draw.via1(x + 2.635, GATE_Y + 0.075)
+    draw.via1(x + 2.635, low.bar)
+    draw.via1(x + 2.635, high.bar)
     draw.via1(x + 2.635, code_y)
     draw.box(MET2, x + 2.47, GATE_Y - 3.5, x + 2.8, code_y + 0.2)
     draw.label(MET2, f"CODE{bit}", x + 2.635, GATE_Y - 3.3)
