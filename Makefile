@@ -1,4 +1,6 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+DRAWN := $(basename $(notdir $(filter-out layout/draw.py layout/plot.py,$(wildcard layout/*.py))))
 CONFIG := signoff/anistringdac.toml
 JOBS ?= $(shell nproc)
 
@@ -13,7 +15,7 @@ build/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 layout:
-	$(PYTHON) layout/dac_core.py
+	for block in $(DRAWN); do $(PYTHON) layout/$$block.py || exit 1; done
 
 # Generated views must equal the committed ones.
 netlists:
@@ -55,9 +57,10 @@ model-records: build
 	$(PYTHON) -m anistringdac.model records build/model_records/spec/model_blocks > build/model_records.md
 	mv build/model_records.md doc/model_records.md
 
-# The datasheet's plots from the last signoff run.
-plots:
+# The datasheet's plots from the last signoff run, and a plot of each drawn block.
+plots: layout
 	$(PYTHON) doc/plots.py
+	$(KLAYOUT_PYTHON) layout/plot.py $(DRAWN)
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 import os
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -8,13 +9,13 @@ ROOT = Path(__file__).resolve().parent.parent
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
 
 
-def main(gds, png):
+def main(gds, png, height):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
 
-    # Only wells, diffusion, poly and the routing layers, so that the string and the tree read.
+    # Only wells, diffusion, poly and the routing layers, so that the devices and their wiring read.
     layer = view.begin_layers()
     while not layer.at_end():
         props = layer.current()
@@ -25,9 +26,12 @@ def main(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.zoom_fit()
-    view.save_image_with_options(str(png), 900, 1500, 0, 0, 0, db.DBox(), False)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    box = box.enlarged(box.width() * 0.02, box.height() * 0.02)
+    width = round(height * box.width() / box.height())
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
-    main(ROOT / "build" / "gds" / "dac_core.gds", ROOT / "doc" / "dac_core_layout.png")
+    for block in sys.argv[1:]:
+        main(ROOT / "build" / "gds" / f"{block}.gds", ROOT / "doc" / "plots" / f"{block}_layout.png", 900)

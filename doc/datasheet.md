@@ -192,7 +192,7 @@ The limit of 50 nA holds at tt. At the hot corners the current is the leakage of
 
 ## Area
 
-The drawn core (string and tree) is 193.0 um by 358.8 um, 69,241 um2 as lvs reports it ([layout](dac_core_layout.png)). cal_ctrl after the stock OpenROAD flow is 166 cells in 1,914 um2 of design area (`flow.area_um2`), in a die of about 5,780 um2 ([layout](plots/cal_ctrl_layout.png), drawn by `flow/plot_layout.py`).
+The drawn core (string and tree) is 193.0 um by 358.8 um, 69,241 um2 as lvs reports it ([layout](plots/dac_core_layout.png)). cal_ctrl after the stock OpenROAD flow is 166 cells in 1,914 um2 of design area (`flow.area_um2`), in a die of about 5,780 um2 ([layout](plots/cal_ctrl_layout.png), drawn by `flow/plot_layout.py`).
 
 The other analog blocks are not drawn yet, so their area is an estimate. `python3 -m anistringdac.area` sums the device areas of each schematic netlist in `ip/` (W times L plus the drain and source areas for a MOSFET, W times L for a res_high_po body, the plate plus 0.2 um on each side for a MIM capacitor). The same sum over the core's netlist, 10,857 um2 against its drawn 69,241 um2, gives the factor of 6.4 applied to the MOSFETs and resistors of the other blocks. MIM capacitors are taken at 1.2 times their area, because they sit on their own metal layers. Its output:
 

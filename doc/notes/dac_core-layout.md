@@ -1,6 +1,6 @@
 # dac_core: drawn layout
 
-`layout/dac_core.py` draws the core with gdstk into `build/gds/dac_core.gds` (`make layout`), and `layout/plot.py` renders `doc/dac_core_layout.png` from it with KLayout's Python module. The core is 193.0 um wide and 358.8 um high, 69241 um² as lvs reports it. The string array is on the left, its jumps run in met3 on both sides of it, and the tree's eight columns are on the right.
+`layout/dac_core.py` draws the core with gdstk into `build/gds/dac_core.gds` (`make layout`), and `layout/plot.py` renders `doc/plots/dac_core_layout.png` from it with KLayout's Python module. The core is 193.0 um wide and 358.8 um high, 69241 um² as lvs reports it. The string array is on the left, its jumps run in met3 on both sides of it, and the tree's eight columns are on the right.
 
 ## String
 - The 256 units are drawn as one cell, vertical, with current flowing upwards in every unit. They are placed in 16 rows of 16 at a pitch of 4.0 um by 20.0 um.
