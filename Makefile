@@ -45,7 +45,7 @@ signoff: build
 	signoff run $(CONFIG) -j $(JOBS)
 
 # Shortest benches at the crossings of the specification's ranges, outside CI.
-CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc,fs_hot_lv,fs_cold,sf_hot,sf_cold
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc,fs_hot_lv,fs_cold,sf_hot,sf_cold,sf_cold_hv
 crossings: build
 	signoff sim benches/system/crossings.toml vref_ramp tc linereg pd_wake bias_dc refbuf_dc core_dc outbuf_dc digitizer_dc loop_ref loop_out \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings

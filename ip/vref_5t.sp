@@ -49,14 +49,18 @@ xm1 n2 n1 vs vs sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40
 xm2 VSS n2 n2 n2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ L 0.4 for less DIBL, 8 um to keep its current at sf_cold
 
 * start-up kick
-* While KICK is high the IBN_KICK sink runs through xkd, and xko drives n1, so xm4 lifts VREF
-* above its final value and VREF settles from above. xko drives n1 rather than VREF because its
-* drain junction then sees the VSD of xm3, which the loop holds. On VREF the junction's 1 pS
-* (ngspice's gmin) against VDD would cost about 0.14 %/V of line regulation at sf_cold.
+* While KICK is high the IBN_KICK sink runs through xkd, xko mirrors it, and xkv passes it into
+* VREF, so VREF sits above its final value and settles from above once KICK falls. The loop
+* settles during the kick with xm4 at its own current. Fed into n1 instead, the kick ran through
+* xm4, whose VSG then fell by about 0.3 V at the release and pulled n2 below its final value
+* through xm4's gate; at 1.98 V, sf, 0 C that left VREF 9 mV low for half a millisecond. xkv is
+* an NMOS so that the junction on VREF faces VSS, whose ngspice gmin current does not move
+* with the supply.
 xkd kg kg vs vs sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkn kg KICK IBN_KICK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkp kg KICK vs vs sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xko n1 kg vs vs sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xko kd kg vs vs sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkv kd KICK VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps
 * With vs and VREF held at VSS, n1 and n2 fall through xm3, xm4 and xm2, and the kick has no supply.

@@ -70,6 +70,7 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, x, y, size):
+        x, y = grid(x), grid(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
@@ -78,16 +79,19 @@ class Drawing:
 
     # VIAS
     def via1(self, x, y):
+        x, y = grid(x), grid(y)
         self.square(VIA1, x, y, 0.15)
         self.box(MET1, x - 0.16, y - 0.145, x + 0.16, y + 0.145)
         self.box(MET2, x - 0.16, y - 0.14, x + 0.16, y + 0.14)
 
     def via2(self, x, y):
+        x, y = grid(x), grid(y)
         self.square(VIA2, x, y, 0.2)
         self.box(MET2, x - 0.3, y - 0.14, x + 0.3, y + 0.14)
         self.box(MET3, x - 0.3, y - 0.25, x + 0.3, y + 0.25)
 
     def via3(self, x, y):
+        x, y = grid(x), grid(y)
         self.square(VIA3, x, y, 0.2)
         self.box(MET3, x - 0.3, y - 0.25, x + 0.3, y + 0.25)
         self.box(MET4, x - 0.3, y - 0.25, x + 0.3, y + 0.25)
