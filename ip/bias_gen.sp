@@ -11,10 +11,32 @@ xn1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xn2 pg nb rs VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 390 kohm degeneration
-xr1 rs r1 VSS sky130_fd_pr__res_high_po w=1 l=300
-xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1 l=300
-xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1 l=300
-xr4 r3 VSS VSS sky130_fd_pr__res_high_po w=1 l=300
+* 24 units of 50 um in place of 4 of 300 um keep the block about as tall as it is wide. The 20
+* extra contact heads add about 6 kohm, which lowers the sinks by 2%.
+xr1 rs r1 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr4 r3 r4 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr8 r7 r8 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr9 r8 r9 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr10 r9 r10 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr11 r10 r11 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr12 r11 r12 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr13 r12 r13 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr14 r13 r14 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr15 r14 r15 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr16 r15 r16 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr17 r16 r17 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr18 r17 r18 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr19 r18 r19 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr20 r19 r20 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr21 r20 r21 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr22 r21 r22 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr23 r22 r23 VSS sky130_fd_pr__res_high_po w=1 l=50
+xr24 r23 VSS VSS sky130_fd_pr__res_high_po w=1 l=50
 
 * start-up
 * The MIM capacitor lifts SX with the supply ramp, so xs3 pulls PG low at once. Once NB is up,
@@ -39,8 +61,4 @@ xk1 IBN_REF nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xk2 IBN_OUT nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xk3 IBN_KICK nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load
-cw1 nb VSS 5f
-cw2 pg VSS 5f
-cw3 pdb VSS 2f
 .ends
