@@ -1,4 +1,4 @@
-from draw import HEAD, MET1, MET2, MET3, MET4, NWELL, SOURCE_DRAIN, Drawing, library, write
+from draw import HEAD, MET1, MET2, MET3, MET4, NWELL, SOURCE_DRAIN, Channel, Drawing, library, write
 
 # DEGENERATION ROW
 UNITS = 24
@@ -43,35 +43,6 @@ def row_lefts(start, names, length):
     """Left edge of each single-finger device of a row, in the table's order."""
     pitch = 2 * SOURCE_DRAIN + length + GAP
     return {name: start + index * pitch for index, name in enumerate(names)}
-
-
-def track_y(net):
-    return TRACK_BOTTOM + TRACKS.index(net) * TRACK_PITCH
-
-
-class Channel:
-    """Horizontal met3 tracks between the rows, reached by met2 stubs from the devices."""
-
-    def __init__(self, draw):
-        self.draw = draw
-        self.spans = {net: [] for net in TRACKS}
-
-    def stub(self, x, y, net):
-        x = round(x / 0.01) * 0.01    # a via off the 5 nm grid by half a step loses width
-        self.draw.via1(x, y)
-        target = track_y(net)
-        self.draw.box(MET2, x - 0.15, min(y, target), x + 0.15, max(y, target))
-        self.draw.via2(x, target)
-        self.spans[net].append(x)
-
-    def finish(self, right_ends):
-        for net, xs in self.spans.items():
-            y = track_y(net)
-            left = 0.0 if net in PORTS else min(xs) - 0.3
-            right = right_ends.get(net, max(xs) + 0.3)
-            self.draw.box(MET3, left, y - 0.25, right, y + 0.25)
-            if net in PORTS:
-                self.draw.label(MET3, net, 0.4, y)
 
 
 def column_met1(draw, x, y0, y1):
@@ -225,10 +196,10 @@ def pmos_row(draw, channel):
 
 
 # START-UP CAPACITOR
-def capacitor(draw, rail_left):
+def capacitor(draw, channel, rail_left):
     """Bottom plate on SX's track, top plate up to the VDD rail on met4."""
     draw.mim(MIM_X, MIM_Y, MIM_SIZE, MIM_SIZE)
-    draw.box(MET3, MIM_X - 0.14, track_y("sx") - 0.25, MIM_X + MIM_SIZE + 0.14, MIM_Y)
+    draw.box(MET3, MIM_X - 0.14, channel.y("sx") - 0.25, MIM_X + MIM_SIZE + 0.14, MIM_Y)
     stack = MIM_X + MIM_SIZE / 2, sum(VDD_RAIL) / 2
     draw.box(MET1, rail_left, VDD_RAIL[0], MIM_X + MIM_SIZE + 0.5, VDD_RAIL[1])
     draw.via1(*stack)
@@ -242,11 +213,11 @@ def capacitor(draw, rail_left):
 def build():
     lib, top = library("bias_gen")
     draw = Drawing(top)
-    channel = Channel(draw)
+    channel = Channel(draw, TRACKS, TRACK_BOTTOM, TRACK_PITCH, PORTS)
     rs_head = resistor_row(draw)
     nmos_row(draw, channel, rs_head)
     rail_left = pmos_row(draw, channel)
-    plate = capacitor(draw, rail_left)
+    plate = capacitor(draw, channel, rail_left)
     channel.finish({"sx": plate})
     return write(lib, "bias_gen")
 

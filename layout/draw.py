@@ -224,6 +224,40 @@ class Drawing:
         self.box(MET4, x, y, x + width, y + length)
 
 
+class Channel:
+    """Horizontal met3 tracks between two rows of devices, each net reached by met2 stubs."""
+
+    def __init__(self, draw, tracks, bottom, pitch, ports=()):
+        self.draw = draw
+        self.tracks = tracks
+        self.bottom = bottom
+        self.pitch = pitch
+        self.ports = ports
+        self.spans = {net: [] for net in tracks}
+
+    def y(self, net):
+        return self.bottom + self.tracks.index(net) * self.pitch
+
+    def stub(self, x, y, net):
+        x = round(x / 0.01) * 0.01    # a via off the 5 nm grid by half a step loses width
+        self.draw.via1(x, y)
+        target = self.y(net)
+        self.draw.box(MET2, x - 0.15, min(y, target), x + 0.15, max(y, target))
+        self.draw.via2(x, target)
+        self.spans[net].append(x)
+
+    def finish(self, right_ends=None, left_edge=0.0):
+        """Each track from its first stub to its last; a port's track runs to the left edge and is labelled there."""
+        right_ends = right_ends or {}
+        for net, xs in self.spans.items():
+            y = self.y(net)
+            left = left_edge if net in self.ports else min(xs) - 0.3
+            right = right_ends.get(net, max(xs) + 0.3)
+            self.draw.box(MET3, left, y - 0.25, right, y + 0.25)
+            if net in self.ports:
+                self.draw.label(MET3, net, left_edge + 0.4, y)
+
+
 def library(name):
     lib = gdstk.Library(unit=1e-6, precision=5e-9)
     return lib, lib.new_cell(name)
