@@ -29,8 +29,4 @@ xn3 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.
 xp4 DIG n3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xn4 DIG n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire loads, estimated until drawn
-cw_n1 n1 VSS 2f
-cw_n2 n2 VSS 2f
-cw_n3 n3 VSS 2f
 .ends digitizer

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
 
 
-def main(gds, png, height):
+def main(gds, png, size):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
@@ -28,8 +28,8 @@ def main(gds, png, height):
     view.set_config("text-visible", "false")
     box = view.cellview(0).layout().top_cell().dbbox()
     box = box.enlarged(box.width() * 0.02, box.height() * 0.02)
-    width = round(height * box.width() / box.height())
-    view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
+    scale = size / max(box.width(), box.height())
+    view.save_image_with_options(str(png), round(box.width() * scale), round(box.height() * scale), 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
