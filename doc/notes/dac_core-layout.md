@@ -23,7 +23,7 @@ The gradient and wire figures below are calculated from the drawn unit positions
 - A mux is one n strip and one p strip, each with two gates and a shared output contact. in0 enters on met1 below the output track and in1 above it.
 - Each level has its own column. A mux sits where its in0 track continues the output track of its first input, and its in1 takes a met2 jog in the channel between columns.
 - The gates of a column are four poly lines that run its full height, one for each of CODE and its complement on each strip. Each line has a met3 strap above it, contacted between the string rows.
-- The complement inverter of a bit sits at the foot of its column.
+- The complement inverter of a bit sits at the foot of its column, two fingers a side at L 0.5 (W 3 and 6), drawn with the shared `layout/draw.py` helpers. At L 0.15 their off PMOS leaked about 50 nA each at ff_hot with PD high and the code bit high. Into 0.45 pF their edges are 1.2 ns falling and 3.0 ns rising, against 1.7 and 2.7 ns at L 0.15 (a transient of the two inverters alone at tt).
 - Every column has a p-tap stripe beside its NMOS and an n-tap stripe in its n-well, over its full height.
 
 ## Ports
@@ -38,14 +38,14 @@ The gradient and wire figures below are calculated from the drawn unit positions
 | MID | met3 | jump between segments 7 and 8 |
 
 ## Extraction
-`signoff extract signoff/dac_core.toml dac_core` takes about 4 s and writes `build/extracted/dac_core.spice` with the schematic's port order. It keeps every unit as a `sky130_fd_pr__res_high_po_2p85` device with l=14.2, whose model carries the body and contact mismatch terms, so resistor mismatch stays active wherever the extracted core is simulated. At tt that model gives the same 1760.6 ohm for a unit as the generic `sky130_fd_pr__res_high_po` of the schematic. The wiring capacitance is 6694 fF in all (pex, `dac_core.wiring_fF`):
+`signoff extract signoff/dac_core.toml dac_core` takes about 4 s and writes `build/extracted/dac_core.spice` with the schematic's port order. It keeps every unit as a `sky130_fd_pr__res_high_po_2p85` device with l=14.2, whose model carries the body and contact mismatch terms, so resistor mismatch stays active wherever the extracted core is simulated. At tt that model gives the same 1760.6 ohm for a unit as the generic `sky130_fd_pr__res_high_po` of the schematic. The wiring capacitance is 6726 fF in all (pex, `dac_core.wiring_fF`):
 
 | Nets | Wiring capacitance |
 |---|---|
 | a tap | 17.7 fF on average, 9.8 to 77.6 fF, the most on taps that end a row and carry a jump |
 | a tree node | 2.8 fF on average |
 | TAP | 1.0 fF |
-| a code line or its complement | 171 to 205 fF |
+| a code line or its complement | 173 to 207 fF |
 
 ## Linearity of the drawn core
 Row core_inl of `signoff/dac_core.toml` sweeps the code through the extracted core alone, without mismatch, with VTOP at 1.04 V behind 100 ohm and TAP loaded by one input device of the output buffer's pair. The run that closed SIGNOFF PASS read:
