@@ -67,9 +67,4 @@ xkv kd KICK VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xpv VREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xps vs PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire load
-cw1 VREF VSS 5f
-cw2 n1 VSS 2f
-cw3 n2 VSS 2f
-cw4 vs VSS 2f
 .ends
