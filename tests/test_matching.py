@@ -45,20 +45,22 @@ class Matched(unittest.TestCase):
             self.assertEqual(sizes[name], first, f"{block} {name} is not the same unit as {names[0]}")
 
     def assert_one_way(self, placed, names):
-        ways = {point[2] for name in names for point in placed[name]}
+        ways = {point[-1] for name in names for point in placed[name]}
         self.assertEqual(len(ways), 1, f"{names[0]} to {names[-1]} are drawn {sorted(ways)}")
 
     def assert_row_in_order(self, placed, names, ends=True):
-        """One row, each unit left of the next in the chain's order, with a dummy at both ends."""
+        """One row, each unit left of the next in the chain's order, with a dummy beside both ends."""
         xs = [placed[name][0][0] for name in names]
         rows = {round(placed[name][0][1], 3) for name in names}
         self.assertEqual(len(rows), 1, f"{names[0]} to {names[-1]} are not in one row")
         self.assertTrue(xs == sorted(xs) or xs == sorted(xs, reverse=True), f"{names[0]} to {names[-1]} are out of order")
         if ends:
             row = rows.pop()
-            dummies = sorted(x for x, y, *_ in placed["dummy"] if round(y, 3) == row)
-            self.assertTrue(dummies and dummies[0] < min(xs) and dummies[-1] > max(xs),
-                            f"the row of {names[0]} to {names[-1]} lacks a dummy at an end")
+            line = sorted((point[0], name) for name, points in placed.items() for point in points
+                          if round(point[1], 3) == row)
+            first, last = line.index((min(xs), names[xs.index(min(xs))])), line.index((max(xs), names[xs.index(max(xs))]))
+            beside = [line[index][1] if 0 <= index < len(line) else None for index in (first - 1, last + 1)]
+            self.assertEqual(beside, ["dummy", "dummy"], f"the row of {names[0]} to {names[-1]} lacks a dummy at an end")
 
 
 class Outbuf(Matched):
@@ -102,6 +104,18 @@ class BiasGen(Matched):
         self.assert_row_in_order(placed, sinks, ends=False)
 
 
+class Vref(Matched):
+    zero_vgs = [f"xm3{letter}" for letter in "abcdefghij"]
+    diodes = [f"xm5{letter}" for letter in "abcdefghijklmnopqrs"]
+
+    def test_reference_units(self):
+        placed = drawn("vref_5t")
+        for units in (self.zero_vgs, self.diodes):
+            self.assert_identical("vref_5t", units)
+            self.assert_one_way(placed, units)
+            self.assert_row_in_order(placed, units)
+
+
 class Checks(unittest.TestCase):
     """The checks above must fail on a layout that breaks them."""
 
@@ -112,9 +126,10 @@ class Checks(unittest.TestCase):
         Matched().assert_common_centroid({"xm1": [(0, 0), (3, 0)], "xm2": [(1, 0), (2, 0)]}, "xm1", "xm2")
 
     def test_missing_end_dummy(self):
-        placed = {"xr1": [(1, 0, "down")], "xr2": [(2, 0, "down")], "dummy": [(0, 0, "down")]}
+        placed = {"xr1": [(1, 0, "down")], "xr2": [(2, 0, "down")], "dummy": [(0, 0, "down")], "xk1": [(3, 0, "down")]}
         with self.assertRaises(AssertionError):
             Matched().assert_row_in_order(placed, ["xr1", "xr2"])
+        placed["xk1"] = [(4, 0, "down")]
         placed["dummy"].append((3, 0, "down"))
         Matched().assert_row_in_order(placed, ["xr1", "xr2"])
 
