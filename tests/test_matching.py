@@ -116,6 +116,25 @@ class Vref(Matched):
             self.assert_row_in_order(placed, units)
 
 
+class Refbuf(Matched):
+    def test_pair_in_common_centroid(self):
+        self.assert_common_centroid(drawn("refbuf")["pair"], "xm1", "xm2")
+
+    def test_mirrors(self):
+        mirrors = drawn("refbuf")["mirrors"]
+        for diode, outputs in (("xm3", ["xm5"]), ("xm4", ["xm6"]), ("xmb", ["xmt1", "xmt2"]), ("xm7", ["xm8"])):
+            self.assert_identical("refbuf", [diode, *outputs])
+            self.assert_one_way(mirrors, [diode, *outputs])
+            self.assert_row_in_order(mirrors, [diode, *outputs], ends=False)
+
+    def test_divider_units(self):
+        divider = drawn("refbuf")["divider"]
+        chain = [f"xr{unit}_{part}" for unit in range(14, 0, -1) for part in range(4, 0, -1)]
+        self.assert_identical("refbuf", chain)
+        self.assert_one_way(divider, chain)
+        self.assert_row_in_order(divider, chain)
+
+
 class Checks(unittest.TestCase):
     """The checks above must fail on a layout that breaks them."""
 
