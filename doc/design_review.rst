@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture plan was reviewed before any design work, by reading and hand calculation from the kit's model cards.
-A second reading of the plan against the specification added DR8 and DR9, and a review of the first landing, with its benches run at the crossings of the operating ranges, added DR10 to DR13. The review of the third landing, with the same crossings and three mode changes, added DR14 to DR20.
+A second reading of the plan against the specification added DR8 and DR9, and a review of the first landing, with its benches run at the crossings of the operating ranges, added DR10 to DR13. The review of the third landing, with the same crossings and three mode changes, added DR14 to DR20, and a review of the plan to draw every block added DR21 to DR24. The review of the fourth landing found two more cases, listed after DR24 as P1 and P2.
 Each line gives the failing case, its severity, the fix taken into the design, and the bench figure or run that covers it.
 
 .. list-table::
@@ -114,6 +114,36 @@ Each line gives the failing case, its severity, the fix taken into the design, a
      - minor
      - About 100 kohm in series with refbuf's Miller capacitor adds a left-half-plane zero near 2 MHz. loop_ref gives at least 82.9 degrees at the five corners and 78.9 degrees in three runs at sf_hot.
      - Row pm_refbuf_margin (``loop_ref.pm_deg`` at least 65) at every corner, and loop_ref at the crossings.
+   * - DR21
+     - The three outbuf faults patched its schematic only. With outbuf's layout key the models configuration simulates the extraction of an unchanged GDS and runs no LVS, so every row passes on the patched copy.
+     - serious
+     - Each outbuf fault patches ``layout/outbuf.py`` as well as ``ip/outbuf.sp``, and its entry rebuilds the layout (``build = "make layout"``), so the drawn block carries the slip.
+     - The faults check of ``signoff/anistringdac.toml`` with outbuf drawn: rows pm_outbuf, pm_outbuf_margin and trim_step fail under the three faults.
+   * - DR22
+     - ``anistringdac_loops`` holds nine ideal wire-load capacitors, which the macro's LVS would refuse, and the reference's impedance at sf, 0 C lets 0.2 fF of strap coupling from a switching net move VREF by about VREF/256.
+     - serious
+     - For the macro of the drawn blocks: the top level carries no ideal element, the inter-block loads move into a bench include until the macro's extraction replaces them, the VREF strap is shielded, and the macro's configuration runs at tt, ss_cold and sf_cold.
+     - Open: the macro is not built yet. Each block is drawn and signed off alone.
+   * - DR23
+     - A start-up row on the reference's own DC bench, with its kick released, would fail at sf, 0 C (about 1.8 ms on its own current), and a kicked run there needs bias_gen's IBN_KICK, which a block configuration may not replace by an ideal source.
+     - serious
+     - ``signoff/vref_5t.toml`` holds the DC rows (VREF's TC, line regulation and level). The start-up stays on the kicked ``vref_ramp`` bench of the models configuration, where bias_gen is present.
+     - Row vref_startup at every corner with vref_5t and bias_gen drawn; ``vref_ramp`` at sf, 0 C, 1.98 V in ``make crossings``.
+   * - DR24
+     - A matching test that required each group's centroid on its partner's would fail on a correct layout (the diode units beside the zero-VGS units, refbuf's divider tapped five units from the top, single-device mirrors and trim units).
+     - serious
+     - The test names its partner sets: outbuf's pair and load and refbuf's pair in common centroid, the trim groups within one unit pitch of the array's centre, and unit identity, orientation, order and end dummies for the reference units, the divider, the mirrors and bias_gen's degeneration.
+     - ``tests/test_matching.py`` in ``make test``, and the planted fault outbuf_pair_finger_swapped in ``signoff/outbuf.toml``, which that test catches.
+   * - P1
+     - With PD high the supply current was 462 nA at ff_hot and 200 nA at fs_hot, because the core's code inverters and outbuf's TRIM and CAL inverters, at L 0.15, held a PMOS off across the whole supply while the code and the trim are held.
+     - serious
+     - Those inverters are at L 0.5, widened to keep their edges, in the core's generator and layout script and in ``ip/outbuf.sp``, with the core signed off again.
+     - Row pd_current_corners (``system.ipd_na`` at most 100 nA at every corner).
+   * - P2
+     - The reference settled within VREF/256 0.670 ms after the ramp at sf, 0 C, 1.62 V but 0.932 ms at 1.98 V. The kick ran through xm4, whose VSG fell by about 0.3 V at the release and pulled n2 below its final value, more at the higher supply.
+     - serious
+     - The kick goes into VREF through an NMOS switch, so xm4 carries only the reference's current and the loop settles during the kick.
+     - Row vref_startup at every corner; ``vref_ramp`` at sf, 0 C, 1.98 V in ``make crossings`` (``doc/notes/crossings.md``).
    * - R1
      - An INL staircase in Gray order jumps 128 codes on CODE7 alone and reads the next code about 0.5 LSB short after 3.8 us, which a check at code 8 cannot see.
      - serious
