@@ -47,6 +47,8 @@ xm5s VSS VSS VREF VREF sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.5
 * Table 3.2) sizes this reference with L up to 6.6 um at about 8 pA, far too slow a start-up here.
 xm1 n2 n1 vs vs sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ low VSG, which leaves xm4 its VSD at fs, 1.62 V
 xm2 VSS n2 n2 n2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ L 0.4 for less DIBL, 8 um to keep its current at sf_cold
+* The layout adds metal plates from n2 to n1 (about 9 fF) and to vs (about 2.4 fF), which this
+* schematic leaves out. They stop xm1 charging n2 past its final value as the supply ramp ends.
 
 * start-up kick
 * While KICK is high the IBN_KICK sink runs through xkd, xko mirrors it, and xkv passes it into

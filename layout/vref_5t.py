@@ -33,6 +33,17 @@ VSS_LINK = 7.1             # met2 from xm2's drain and the NMOS to the VSS spine
 SPINE = (42.7, 43.1)       # VSS p-tap up the right edge, 0.42 um from the VREF well for its implant
 VSS_LEFT = 16.0
 
+# N2 PLATES
+# The plates add about 9 fF from n2 to n1 and 2.4 fF from n2 to vs, which the schematic does not show.
+# Without them xm1 overcharges n2 as a fast supply ramp ends, and the start-up at sf, 0 C grows with VDD.
+PLATE_LEFT = 2.87          # the n1 rail's left end
+PLATE_RIGHT = 12.4
+N2_PLATE = (3.9, 7.6, 12.1, 12.7)
+VS_SPLIT = (9.9, 10.4)     # met3 on n1 ends, met3 on vs begins
+PLATE_TOP = 13.0
+N2_FEED = 9.0              # met2 from xm1's drain
+VS_RISER = 11.5            # met3 up to the kick's vs tap
+
 # CHANNEL
 TRACK_BOTTOM = 29.3
 TRACK_PITCH = 0.9
@@ -170,6 +181,27 @@ def core(draw, channel):
     return xm1
 
 
+# N2 PLATES
+def n2_plates(draw, xm1):
+    """met1 on n1 from the n1 rail, met2 on n2 from xm1's drain, met3 on n1 below the split and on vs above it."""
+    draw.box(MET1, PLATE_LEFT, HEAD[0], PLATE_RIGHT, PLATE_TOP)
+    draw.box(MET2, *N2_PLATE)
+    draw.via1(xm1.columns[1], N2_FEED)
+    draw.box(MET2, N2_PLATE[2] - 0.1, N2_FEED - 0.14, xm1.columns[1] + 0.16, N2_FEED + 0.14)
+
+    # met3 on n1, joined to the met1 plate beside the met2 one
+    draw.box(MET3, PLATE_LEFT, HEAD[1], PLATE_RIGHT, VS_SPLIT[0])
+    for y in (7.0, 8.0, 9.0):
+        draw.via1(PLATE_LEFT + 0.43, y)
+        draw.via2(PLATE_LEFT + 0.43, y)
+
+    # met3 on vs, up to the kick's tap
+    draw.box(MET3, PLATE_LEFT, VS_SPLIT[1], PLATE_RIGHT, PLATE_TOP)
+    draw.box(MET3, VS_RISER - 0.3, PLATE_TOP - 0.1, VS_RISER + 0.3, sum(KICK_TAP) / 2)
+    draw.via1(VS_RISER, sum(KICK_TAP) / 2)
+    draw.via2(VS_RISER, sum(KICK_TAP) / 2)
+
+
 # KICK
 def kick(draw, channel, xm1):
     """xkp, xkd, xko in the vs well under the channel, sources on a vs tap below them."""
@@ -248,6 +280,7 @@ def build():
     zero_vgs_row(draw)
     diode_row(draw)
     xm1 = core(draw, channel)
+    n2_plates(draw, xm1)
     kick(draw, channel, xm1)
     xps = switches(draw, channel)
     header(draw, channel, xps.right + 0.42)

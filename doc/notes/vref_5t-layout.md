@@ -13,6 +13,7 @@
 - xm1 (W 20 um, one finger) stands in the vs well above the right end of the zero-VGS row, and its gate bar drops straight onto the n1 rail. Its source reaches the vs bus on met2.
 - xm4 has its own n1 well beside xm1, with the tap beside its source. Its drain drops onto the VREF rail. A met1 link joins xm1's gate, the n1 rail, xm4's source and the tap.
 - xm2 has its own n2 well. One met1 line along the top joins xm1's drain, xm4's gate bar and xm2's gate and source.
+- Metal plates left of xm1, above the zero-VGS row, couple n2 to n1 and to vs. met1 on n1 rises from the n1 rail, met2 on n2 is fed from xm1's drain, and met3 lies on n1 over the lower part and on vs over the upper part, which a met3 riser joins to the kick's vs tap. They set n2's state at the end of the supply ramp (see the note "Reference start-up against the supply, drawn").
 - The kick PMOS (xkp, xkd, xko) sit at the top of the vs well, away from the units, with their sources on a vs tap beneath them. The NMOS switches xkn, xkv, xpv and xps stand over the right part of the diode row, so xkv and xpv reach the VREF rail in 1.5 um. The header xhd has its own VDD well to their right.
 - kg, kd, vs, KICK, IBN_KICK and PD reach the met3 tracks on met2 stubs. VSS reaches xm2 and the NMOS switches on a met2 line to a p-tap strip at the right edge, which joins the VSS tap under the diode row.
 
@@ -29,14 +30,14 @@ The order of each row is held in `ZERO_VGS_ROW` and `DIODE_ROW`, which the drawi
 | KICK, IBN_KICK, PD | met3 | their tracks at the left edge |
 
 ## Extraction
-`signoff extract signoff/vref_5t.toml vref_5t` writes `build/extracted/vref_5t.spice` in about a second. It holds 130.9 fF of wiring capacitance (`vref_5t.wiring_fF`) in place of the four estimated wire loads of the schematic (11 fF in all), which are gone. Magic extracts the n-well's capacitance to the substrate at 120 aF/um². The capacitance below is the total on each net, couplings included.
+`signoff extract signoff/vref_5t.toml vref_5t` writes `build/extracted/vref_5t.spice` in about a second. It holds 148.4 fF of wiring capacitance (`vref_5t.wiring_fF`) in place of the four estimated wire loads of the schematic (11 fF in all), which are gone. Magic extracts the n-well's capacitance to the substrate at 120 aF/um². The capacitance below is the total on each net, couplings included.
 
 | Net | Estimated load | Extracted |
 |---|---|---|
 | VREF | 5 fF | 46.6 fF, of which 42.4 fF to VSS. The VREF well (129.7 um²) gives 15.6 fF of it, and most of the rest couples the diode units' drains and gates on VSS to their sources and well. |
-| n1 | 2 fF | 24.4 fF, of which 13.2 fF to vs along the zero-VGS drains and xm1, and 6.6 fF to VSS. The n1 well (44.9 um²) gives 5.4 fF. |
-| n2 | 2 fF | 10.7 fF, of which 4.9 fF to VSS (2.2 fF from the n2 well) and 2.7 fF to vs along xm1 |
-| vs | 2 fF | 43.5 fF, of which 20.9 fF to VSS |
+| n1 | 2 fF | 37.8 fF, of which 15.1 fF to vs along the zero-VGS drains and xm1, 11.2 fF to n2 and 8.8 fF to VSS. The n1 well (44.9 um²) gives 5.4 fF of the part to VSS, and the plates' met1 another 2.2 fF. |
+| n2 | 2 fF | 23.0 fF, of which 11.2 fF to n1 (9.2 fF from the plates), 5.6 fF to VSS (2.2 fF from the n2 well) and 5.2 fF to vs (2.4 fF from the plates) |
+| vs | 2 fF | 48.9 fF, of which 21.9 fF to VSS |
 | VREF to n1 | none | 2.6 fF, along xm4 |
 
 ## Rows from schematic to extraction
@@ -50,33 +51,27 @@ The rows of `signoff/vref_5t.toml` run two DC benches on the reference alone, wi
 | vref_current | printed | 32.4 nA | 0.219 nA | 2.85 uA | 6.96 uA | 55.1 pA |
 
 ## Models configuration
-The benches below were run without mismatch in the models configuration, `signoff/anistringdac.toml`, with bias_gen and the core drawn, first with the reference's schematic and its wire loads, then with vref_5t's layout key added. The digitizer was drawn in both `pd_wake` runs.
+The benches below were run without mismatch in the models configuration, `signoff/anistringdac.toml`, with bias_gen and the core drawn, first with the reference's schematic and its wire loads, then with vref_5t's layout key added. The digitizer was drawn in both `pd_wake` runs. The `vref_ramp` and `pd_wake` figures of the extracted column were run again once the plates on n2 were drawn (`signoff sim signoff/anistringdac.toml vref_ramp pd_wake --corner C --samples 0`). The DC figures did not move with the plates.
 
 | Bench figure | Corner | Schematic | Extracted |
 |---|---|---|---|
 | `vref_ramp.t_vref_ms` (row vref_startup, at most 1.0 ms) | tt | 0.3946 ms | 0.3947 ms |
-| | ss_cold | 0.4543 ms | 0.4683 ms |
+| | ss_cold | 0.4543 ms | 0.4706 ms |
 | | ff_hot | 0.3940 ms | 0.3940 ms |
 | | fs_hot | 0.3940 ms | 0.3940 ms |
-| | sf_cold | 0.6573 ms | 0.6752 ms |
-| | sf_cold at 1.98 V | 0.6839 ms | 0.7842 ms |
-| `vref_ramp.t_vref_wake_ms` | sf_cold | 0.5697 ms | 0.6608 ms |
-| | sf_cold at 1.98 V | 0.5136 ms | 0.5994 ms |
+| | sf_cold | 0.6573 ms | 0.6943 ms |
+| | sf_cold at 1.98 V | 0.6839 ms | 0.6992 ms |
+| `vref_ramp.t_vref_wake_ms` | sf_cold | 0.5697 ms | 0.6947 ms |
+| | sf_cold at 1.98 V | 0.5136 ms | 0.6256 ms |
 | `vref_ramp.vref_v` | every corner | 0.4825 to 0.7000 V | the same |
 | `vref_ramp.iref_na` | every corner | 55.1 pA to 6.96 uA | the same |
 | `vref_tc.vref_tc_ppm` | worst, ff_hot | 162.38 ppm/C | 162.39 ppm/C |
 | `tc.tc_ppm` (rows tc_fullscale, tc_margin) | fs_hot at 1.62, 1.8, 1.98 V | 163.51, 161.55, 159.84 ppm/C | the same |
 | `linereg.lr_pct_per_v` (rows line_reg, line_reg_margin) | ff_hot | 0.4423 %/V | 0.4423 %/V |
-| `pd_wake.t_wake_ms` | sf_cold | 0.4619 ms | 0.5442 ms |
-| `pd_wake.out_shift_uv` | sf_cold | -13.2 uV | -171.4 uV |
+| `pd_wake.t_wake_ms` | sf_cold | 0.4619 ms | 0.5609 ms |
+| `pd_wake.out_shift_uv` | sf_cold | -13.2 uV | +136.1 uV |
 
-No row of either configuration moved by a tenth of its margin at a corner of CI. The start-up at sf_cold moved by 0.018 ms of its 0.343 ms margin. In `pd_wake`, OUT before PD, about 1 ms after the kick, reads 0.17 mV higher than at the end of the run, because VREF is still settling there, and the wake takes 0.08 ms longer. Neither bench figure has a row, and the shift is 0.06 LSB.
+The start-up at sf_cold is 0.037 ms slower than the schematic's, 0.019 ms of it from the plates, and keeps 0.31 ms of margin. No other row of either configuration moved by a tenth of its margin at a corner of CI. In `pd_wake`, OUT before PD, about 1 ms after the kick, reads 0.14 mV lower than at the end of the run, because VREF at 1.62 V approaches its final value from below after its decay, and the wake takes 0.10 ms longer. Neither bench figure has a row, and the shift is 0.05 LSB.
 
 ## Start-up at sf, 0 C, 1.98 V
-At the crossing sf, 0 C, 1.98 V, which CI does not run, vref_startup moved from 0.684 to 0.784 ms, a third of its margin. Two effects of the extraction add up there, as runs of the `vref_ramp` deck by hand on the extracted netlist show:
-- VREF falls from its kicked 0.787 V through the diode units alone, and the extracted 42 fF to VSS slows that fall. Without it the run settles at 0.634 ms.
-- When KICK falls, n2 stands 53 mV above its final value (1.530 V against 1.477 V), where the schematic left it within 3 mV. n2 then returns slowly on the loop's picoampere currents, and VREF follows it, still 1.3 mV high at 1.0 ms. Without the extracted couplings of n2 the run settles at 0.679 ms.
-
-At 1.62 V, n2 ends the kick below its final value instead, VREF undershoots by 0.67 mV inside the band, and the start-up moves by 0.018 ms only. The wake at sf_cold, which ends with the same release of the kick, moves by 0.09 ms. A kick of a fifth of the current leaves n2 at 1.535 V at the end of the kick, and a kick held to 0.9 ms still leaves it 22 mV high, so neither helps.
-
-The start-up would recover with less capacitance on VREF, most of which the nineteen diode units and their well carry, or with a regulation loop fast enough at sf, 0 C to bring n2 to its final value within the kick. Both are changes to the schematic, which this stage freezes, and the crossing keeps 0.216 ms of margin without them.
+At the crossing sf, 0 C, 1.98 V, which CI does not run, the first drawing moved vref_startup from 0.684 to 0.784 ms, while the run at 1.62 V moved from 0.657 to 0.675 ms only. The extracted capacitance of n2 to VSS made xm1 overcharge n2 as the faster ramp ended, so n2 stood 53 mV above its final value when KICK fell, and it returns only on xm2's leakage. The plates on n2 bring the crossing to 0.699 ms against 0.694 ms at 1.62 V. The cause, the runs by hand that sized the plates and the other corners are in the note "Reference start-up against the supply, drawn".
