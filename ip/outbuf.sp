@@ -2,7 +2,7 @@
 
 * BIAS
 * 250 nA from bias_gen, eight 2/1 units at 31 nA each, weak to moderate inversion
-xmb IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.6 ps=36.6
+xmb IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.6 ps=36.6  $ W 2 fingers, since wider ones raise VSG and with it the trim current
 * tail, 32 units for 1 uA
 xm5 tail IBN VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=32 ad=18.6 as=18.6 pd=146.6 ps=146.6
 
@@ -19,7 +19,7 @@ xm4 x d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=8 ad=23.2 as=23.2 pd=164
 * 6.9 nA/um at L 1, VGS 0.33 V at tt, just under the load, so x at code 8 stays near d. The short L
 * keeps the gate area, which sets the comparator's decision time and the second pole, at the
 * cost of gm/gds 70.
-xm6 OUT x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=432 l=1 nf=48 ad=125.3 as=125.3 pd=891.8 ps=891.8
+xm6 OUT x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=432 l=1 nf=24 ad=125.3 as=125.3 pd=877.9 ps=877.9  $ W 18 fingers, half the devices that the extraction simulates
 * 96 units for 3 uA, 0.3 V/us into 10 pF
 xm7 OUT IBN VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=1 nf=96 ad=55.7 as=55.7 pd=440 ps=440
 

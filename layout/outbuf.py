@@ -105,6 +105,24 @@ class Row:
         draw.box(LI, ROW_X, low, self.right, high)
         draw.box(LI, ROW_X, self.y + 1.0, ROW_X + 0.5, high)
 
+    def tie_low(self, first, last):
+        """A second tie strip just over the gate buses of devices first to last, which are shorter than the
+        row, between the taps at their ends and joined to both by legs of tap."""
+        draw = self.draw
+        bar = max(mos.bar for mos in self.devices[first:last + 1])
+        low, high = bar + 0.145 + 0.35, bar + 0.145 + 0.85
+        left = self.devices[first].left - GAP - 0.5
+        right = self.devices[last].right + GAP + 0.5
+        implant = NSDM if self.kind == "p" else PSDM
+        for x0, y0, x1 in ((left, low, right), (left, self.y + 1.0, left + 0.5), (right - 0.5, self.y + 1.0, right)):
+            draw.box(TAP, x0, y0, x1, high)
+            draw.box(LI, x0, y0, x1, high)
+            draw.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, high + 0.125)
+        x, y = left + 0.25, grid((low + high) / 2)
+        while x < right - 0.2:
+            draw.square(LICON, x, y, CONTACT)
+            x += 1.0
+
     @property
     def right(self):
         return self.x - GAP
@@ -168,9 +186,12 @@ def rows(draw, log, ys):
     # second stage and load
     row = Row(draw, "n", next(ys))
     row.tap()
-    columns = ["VSS" if index % 2 == 0 else "OUT" for index in range(49)]
-    row.device(432, 1, columns, "x", fingers=48, lvt=True)
-    row.tap()
+    # xm6 as two strips of 12 fingers with a tap between them. One strip of W 18 fingers would leave
+    # its middle more than 15 um from a tap (LU.2).
+    columns = ["VSS" if index % 2 == 0 else "OUT" for index in range(13)]
+    for _ in range(2):
+        row.device(216, 1, columns, "x", fingers=12, lvt=True)
+        row.tap()
     first = len(row.devices)
     row.device(10, 4, ["VSS", "VSS"], "VSS", lvt=True, gap=ARRAY_GAP)
     columns = ["VSS"]
@@ -180,6 +201,8 @@ def rows(draw, log, ys):
     row.device(10, 4, ["VSS", "VSS"], "VSS", lvt=True)
     row.cover(first, first + 2, lvt=True)
     row.tap()
+    # The row's own strip runs over xm6, more than 15 um above the bottom of the load.
+    row.tie_low(first, first + 2)
     middle = (load.bottom + load.top) / 2
     for index, gate in enumerate(load.gates):
         drain = "right" if index % 2 == 0 else "left"
