@@ -56,6 +56,21 @@ The same run.
 - The mid-tap impedance reaches 131.6 kohm with high R at ff, 70 C, above the plan's 115 kohm, as at ss_cold. The pending list carries it.
 - The output buffer keeps at least 74.5 degrees (fs_hot_lv). Its loop gain at code 8 is 32.5 dB (42) at fs_hot_lv and 35.0 dB (56) at sf_hot, under the plan's 60, which the pending list carries.
 
+## Reference start-up at sf, 0 C, 1.98 V
+The crossing sf_cold_hv (sf, 1.98 V, 0 C, R and C high) was added to `make crossings` once the reference's settling there was found to grow with the supply (see the note on the kick's release). We ran vref_ramp, pd_wake and loop_ref there on 12fc86f, with all six blocks drawn and simulated from their extractions (`signoff sim benches/system/crossings.toml vref_ramp pd_wake loop_ref --corner sf_cold_hv --samples 0`):
+
+| Figure | sf_cold_hv | sf_cold (1.62 V), same drawn blocks |
+|---|---|---|
+| vref_ramp.t_vref_ms | 0.699 | 0.694 |
+| vref_ramp.vref_v | 0.4831 V | 0.4825 V |
+| vref_ramp.iref_na | 0.0575 | 0.0551 |
+| vref_ramp.t_vref_wake_ms | 0.626 | not run here |
+| pd_wake.ipd_na | 2.73 | not run here |
+| pd_wake.t_wake_ms | 0.530 | not run here |
+| loop_ref.pm_deg | 80.8 deg | not run here |
+
+Before the kick was moved into VREF the same crossing took 0.932 ms with the reference a schematic, and 0.784 ms once it was drawn with the kick moved, before its n2 plates. The sf_cold column comes from the run of `vref_ramp` recorded in the note on the reference's start-up and the supply. The other benches of `make crossings` were not run again at this crossing or at the others after the blocks were drawn, and the tables above keep their figures from before.
+
 ## Earlier runs
 Before the resize, at the same crossings (schematic blocks, recorded with the third landing), the reference settled by 0.910 ms at sf_cold on 35 pA, gave 0.476 to 0.698 V, and refbuf kept 67.5 degrees at sf_hot nominal (63.0 degrees in one of three mismatch runs there). The settle bench then took 5.25 to 10.63 us at the twelve corners and crossings, and the inl bench at those twelve points, without mismatch, read at most 0.124 LSB, with a pair VSD at code 8 of at least 167 mV (fs_hot_lv, 5.6 UT) and a tail VSD at code 247 of at least 167 mV (fs_cold). Neither settle nor inl is part of `make crossings`, and neither was run at the crossings again.
 
