@@ -30,11 +30,17 @@ test:
 	$(PYTHON) -m unittest discover -s tests -t .
 
 # Everything that CI runs: every configuration in signoff/, then the open items.
+# The drawn blocks' own configurations run one simulation each beside the models configuration,
+# whose last long runs leave cores idle, and their reports follow its own.
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 ci: build test
-	status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config -j $(JOBS) || status=1; \
+	status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config -j 1 > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # The whole circuit at the typical corner, once. Its mismatch samples run in CI.
