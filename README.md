@@ -125,13 +125,14 @@ The pending list carries the miss, and `doc/notes/inl-bench-dc-convergence.md` t
 
 ## Planted faults
 
-`signoff run` plants each fault in a copy of the project and requires the check named to fail there.
+`signoff run` plants each fault in a copy of the project and requires the check named to fail there. A fault on a drawn block patches its layout script as well as its schematic and redraws the layout (`make layout`), since the models configuration simulates the block's extraction.
 
 | Patch | Slip | Check that catches it |
 |---|---|---|
-| `tests/faults/outbuf_miller_cap_decimal.patch` | the Miller capacitor typed as 5.5 um square instead of 55 um | row pm_outbuf |
-| `tests/faults/outbuf_nulling_resistor_short.patch` | the Miller nulling resistor typed at a tenth of its length (59.5 degrees left at fs_hot) | row pm_outbuf_margin |
-| `tests/faults/outbuf_trim_unit_half_length.patch` | the trim unit sources typed at half their length (trim step 1.76 to 1.98 mV), which moves the model's trim step | row trim_step |
+| `tests/faults/outbuf_miller_cap_decimal.patch` | the Miller capacitor typed as 5.5 um square instead of 55 um, in the schematic and the layout script | row pm_outbuf |
+| `tests/faults/outbuf_nulling_resistor_short.patch` | the Miller nulling resistor typed at a tenth of its length, in the schematic and the layout script (59.6 degrees left at fs_hot) | row pm_outbuf_margin |
+| `tests/faults/outbuf_trim_unit_half_length.patch` | the trim unit sources typed at half their length, in the schematic and the layout script (trim step 1.85 mV at tt), which moves the model's trim step | row trim_step |
+| `tests/faults/outbuf_pair_finger_swapped.patch` | two fingers of outbuf's pair typed in the wrong order in the layout script, which moves the pair off its common centroid | `tests/test_matching.py`, from `signoff/outbuf.toml` |
 | `tests/faults/cal_ctrl_search_sense.patch` | the trim search keeps a bit on the wrong level of DIG | row logic_bench |
 | `tests/faults/cal_ctrl_wake_search.patch` | PD clears the trim search's registers with the sequencer, so every wake runs a new search | row logic_bench |
 | `tests/faults/dac_core_tap_strap_neighbour.patch` | the strap of each string row's first tap lands on the row's second unit | lvs of `signoff/dac_core.toml` |
@@ -149,9 +150,9 @@ Run the tests, which is what `.ci/run` calls after installing what it needs:
 
     make ci
 
-`make ci` draws the core, rebuilds the generated views and checks that they equal the committed ones, runs the Python tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make ci` draws the six blocks, rebuilds the generated views and checks that they equal the committed ones, runs the Python tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
-Run each block's shortest bench at the eight crossings of the operating ranges, outside CI (`doc/notes/crossings.md` holds the last figures):
+Run each block's shortest bench at the nine crossings of the operating ranges, outside CI (`doc/notes/crossings.md` holds the last figures):
 
     make crossings
 
@@ -159,10 +160,9 @@ Make the model's INL and calibrated-offset distributions over 1,000 model runs a
 
     make model-records
 
-Redraw the datasheet's plots from the last `signoff run` (`build/signoff/anistringdac`), and print the area estimate of the blocks not drawn:
+Redraw the datasheet's plots from the last `signoff run` (`build/signoff/anistringdac`), and a plot of each drawn block with KLayout's Python module (`$PYTHON_EXE` by default):
 
     make plots
-    python3 -m anistringdac.area
 
 ## Layout of the repository
 
@@ -173,7 +173,7 @@ Redraw the datasheet's plots from the last `signoff run` (`build/signoff/anistri
 | `rtl/` | `cal_ctrl.sv`, the start-up and power-down sequencer and trim search |
 | `flow/` | `flow.py`, which takes cal_ctrl through the stock OpenROAD flow and reads its reports, with the flow's design configuration, the SDC and a layout plot script |
 | `benches/` | a folder of each block's own benches (`vref_5t/`, `bias_gen/`, `refbuf/`, `dac_core/`, `outbuf/`, `digitizer/`), `system/` with the whole-circuit decks, their includes and the command benches of the system (`system.py`) and of the model (`model.py`) with the configurations for the crossings and the model's records, and `logic/` with the logic testbenches and their runner (`logic.py`) |
-| `anistringdac/` | device tables (`tables.py` writes `tables/*.csv` from ngspice sweeps), the measurements (`measure.py`), the Python model (`model.py`), the command benches' common steps (`bench.py`) and the area estimate (`area.py`) |
-| `signoff/` | the configurations (`anistringdac.toml` of kind models, `dac_core.toml` of kind analog for the drawn core), the copies of the locked limits, and the pending list |
-| `tests/` | Python tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet (`datasheet.md`) with its plots (`plots/`, drawn by `plots.py`), the model's records, the design review (`design_review.rst`), the notes on design failures and on the crossing runs (`notes/`), and the layout plot |
+| `anistringdac/` | device tables (`tables.py` writes `tables/*.csv` from ngspice sweeps), the measurements (`measure.py`), the Python model (`model.py`) and the command benches' common steps (`bench.py`) |
+| `signoff/` | the configurations (`anistringdac.toml` of kind models, and one of kind analog for each drawn block: `vref_5t.toml`, `bias_gen.toml`, `refbuf.toml`, `dac_core.toml`, `outbuf.toml`, `digitizer.toml`), the copies of the locked limits, and the pending list |
+| `tests/` | Python tests (the measurements, the model, and the matching of the drawn blocks by named partner sets), with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet (`datasheet.md`) with its plots (`plots/`, drawn by `plots.py`), the model's records, the design review (`design_review.rst`), the notes on design failures, on each block's layout and on the crossing runs (`notes/`) |

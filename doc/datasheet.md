@@ -192,21 +192,19 @@ The limit of 50 nA holds at tt. At the hot corners the current is the leakage of
 
 ## Area
 
-The drawn core (string and tree) is 193.0 um by 358.8 um, 69,241 um2 as lvs reports it ([layout](plots/dac_core_layout.png)). cal_ctrl after the stock OpenROAD flow is 166 cells in 1,914 um2 of design area (`flow.area_um2`), in a die of about 5,780 um2 ([layout](plots/cal_ctrl_layout.png), drawn by `flow/plot_layout.py`).
+Every analog block is drawn by its own gdstk script in `layout/` and signed off on its own extraction by a configuration of kind analog in `signoff/`. The areas are those that lvs reports (`BLOCK.area_um2`, the bounding box of each block), and the notes on each block's layout in `doc/notes/` describe the floorplans and the matching.
 
-The other analog blocks are not drawn yet, so their area is an estimate. `python3 -m anistringdac.area` sums the device areas of each schematic netlist in `ip/` (W times L plus the drain and source areas for a MOSFET, W times L for a res_high_po body, the plate plus 0.2 um on each side for a MIM capacitor). The same sum over the core's netlist, 10,857 um2 against its drawn 69,241 um2, gives the factor of 6.4 applied to the MOSFETs and resistors of the other blocks. MIM capacitors are taken at 1.2 times their area, because they sit on their own metal layers. Its output:
+| Block | Width | Height | Area | Extracted wiring | Layout |
+|---|---|---|---|---|---|
+| vref_5t | 43.2 um | 33.9 um | 1,467 um2 | 148 fF | [plot](plots/vref_5t_layout.png) |
+| bias_gen | 56.4 um | 76.3 um | 4,305 um2 | 205 fF | [plot](plots/bias_gen_layout.png) |
+| refbuf | 71.2 um | 71.3 um | 5,074 um2 | 437 fF | [plot](plots/refbuf_layout.png) |
+| dac_core | 193.0 um | 358.8 um | 69,241 um2 | 6,726 fF | [plot](plots/dac_core_layout.png) |
+| outbuf | 261.8 um | 133.1 um | 34,830 um2 | 2,656 fF | [plot](plots/outbuf_layout.png) |
+| digitizer | 49.0 um | 15.7 um | 771 um2 | 79 fF | [plot](plots/digitizer_layout.png) |
+| analog blocks in all | | | 115,688 um2 | | |
 
-| Block | Summed devices | MIM of that | Estimated area |
-|---|---|---|---|
-| vref_5t | 170 um2 | 0 um2 | 1,081 um2 |
-| bias_gen | 1,294 um2 | 19 um2 | 8,155 um2 |
-| refbuf | 1,791 um2 | 502 um2 | 8,825 um2 |
-| outbuf | 6,415 um2 | 3,069 um2 | 25,024 um2 |
-| digitizer | 73 um2 | 0 um2 | 466 um2 |
-| dac_core | drawn | | 69,241 um2 |
-| analog total | | | 112,791 um2 |
-
-With the logic's design area the estimate is about 114,700 um2, or about 118,600 um2 with its whole die.
+cal_ctrl after the stock OpenROAD flow is 166 cells in 1,914 um2 of design area (`flow.area_um2`), in a die of about 5,780 um2 ([layout](plots/cal_ctrl_layout.png), drawn by `flow/plot_layout.py`). The blocks are not yet placed and joined as one macro, so the sum above leaves out the straps between them.
 
 ## Plots
 

@@ -1,6 +1,6 @@
 # digitizer: drawn layout
 
-`layout/digitizer.py` draws the digitizer with gdstk into `build/gds/digitizer.gds`. The block is 770.5 um² as lvs reports it (`digitizer.area_um2`), about 49 um wide and 16 um high. The NMOS devices hang from one line along the bottom, the PMOS devices stand on one line along the top, and a channel of ten met3 tracks runs between the two rows of gate bars.
+`layout/digitizer.py` draws the digitizer with gdstk into `build/gds/digitizer.gds`. The block is 49.0 um wide and 15.7 um high, 770.5 um² as lvs reports it (`digitizer.area_um2`). The NMOS devices hang from one line along the bottom, the PMOS devices stand on one line along the top, and a channel of ten met3 tracks runs between the two rows of gate bars.
 
 ## Floorplan
 - From the left: the PD inverter, the enable NAND (xien in series with xipn, xiep beside xipp), the enable inverter, the first stage with its header xh1, footer xf1 and hold-off xk1, then the three long gain stages.
