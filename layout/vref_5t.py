@@ -1,4 +1,4 @@
-from draw import MET1, MET2, MET3, NWELL, PSDM, SOURCE_DRAIN, Drawing, library, write
+from draw import MET1, MET2, MET3, NWELL, PSDM, SOURCE_DRAIN, Channel, Drawing, library, write
 
 # UNIT ROWS
 # Every unit is one finger with its source on the left, and the gate bar below.
@@ -55,40 +55,12 @@ def unit_left(left, position):
     return left + position * UNIT_PITCH
 
 
-def track_y(net):
-    return TRACK_BOTTOM + TRACKS.index(net) * TRACK_PITCH
-
-
 def column(draw, x, y0, y1):
     draw.box(MET1, x - 0.115, y0, x + 0.115, y1)
 
 
 def middle(device):
     return (device.bottom + device.top) / 2
-
-
-class Channel:
-    """Horizontal met3 tracks along the top, reached by met2 stubs from the devices."""
-
-    def __init__(self, draw):
-        self.draw = draw
-        self.spans = {net: [] for net in TRACKS}
-
-    def stub(self, x, y, net):
-        x = round(x / 0.01) * 0.01    # a via off the 5 nm grid by half a step loses width
-        self.draw.via1(x, y)
-        target = track_y(net)
-        self.draw.box(MET2, x - 0.15, y, x + 0.15, target)
-        self.draw.via2(x, target)
-        self.spans[net].append(x)
-
-    def finish(self):
-        for net, xs in self.spans.items():
-            y = track_y(net)
-            left = 0.0 if net in PORTS else min(xs) - 0.3
-            self.draw.box(MET3, left, y - 0.25, max(xs) + 0.3, y + 0.25)
-            if net in PORTS:
-                self.draw.label(MET3, net, 0.4, y)
 
 
 # ZERO-VGS ROW
@@ -276,7 +248,7 @@ def header(draw, channel, left):
 def build():
     lib, top = library("vref_5t")
     draw = Drawing(top)
-    channel = Channel(draw)
+    channel = Channel(draw, TRACKS, TRACK_BOTTOM, TRACK_PITCH, PORTS)
     zero_vgs_row(draw)
     diode_row(draw)
     xm1 = core(draw, channel)
