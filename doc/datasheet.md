@@ -7,12 +7,12 @@ One LSB is VTOP / 256 and full scale (code 255) is 255 LSB. VTOP is not trimmed.
 | Corner | VREF | VTOP | LSB |
 |---|---|---|---|
 | tt | 0.577 V | 0.899 V | 3.51 mV |
-| ss_cold | 0.496 V | 0.773 V | 3.02 mV |
+| ss_cold | 0.496 V | 0.772 V | 3.02 mV |
 | ff_hot | 0.678 V | 1.056 V | 4.12 mV |
 | fs_hot | 0.700 V | 1.090 V | 4.26 mV |
-| sf_cold | 0.483 V | 0.753 V | 2.94 mV |
+| sf_cold | 0.482 V | 0.751 V | 2.94 mV |
 
-Every figure in this sheet comes from the clean-clone CI run of 7e0720a on 2026-12-26 (`signoff run signoff/anistringdac.toml`, which ended SIGNOFF PASS), unless it says otherwise. In that run dac_core is its Magic extraction with resistor mismatch active, and the other blocks are schematic netlists with junction areas and estimated wire loads. "Extracted core" in the tables below means exactly that mix. The model's figures are marked as the model's.
+Every figure in this sheet comes from the clean-clone CI run of RUN on 2026-12-26 (`signoff run` on every configuration in `signoff/`, each of which ended SIGNOFF PASS), unless it says otherwise. In that run every analog block is its Magic extraction, with resistor mismatch active, and "extracted" in the tables below means exactly that. The model's figures are marked as the model's.
 
 ## Pins
 
@@ -51,29 +51,29 @@ These nets run between cal_ctrl and the analog subcircuit and are not brought ou
 | output load as tested | 10 pF |
 | code and clock edges as tested | 5 ns, each through a kit buffer |
 
-The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C) and sf_cold (slow NMOS, fast PMOS, 1.62 V, 0 C, high R and C). The block benches were also run outside CI at eight crossings of the ranges (`make crossings`), which the notes on the crossing runs record.
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C) and sf_cold (slow NMOS, fast PMOS, 1.62 V, 0 C, high R and C). The block benches were also run outside CI at eight crossings of the ranges before the blocks were drawn, and the reference's start-up, the wake and the reference buffer's loop at a ninth (sf, 1.98 V, 0 C) with every block drawn (`make crossings`), which the note on the crossing runs records.
 
 ## Performance
 
-The table gives every row of the specification with the worst figure over corners, supplies and mismatch samples and where it occurred. The offset bench feeds the mid tap from a two-resistor string of the core's total resistance, so its rows are on schematics alone.
+The table gives every row of the specification with the worst figure over corners, supplies and mismatch samples and where it occurred. The offset bench feeds the mid tap from a two-resistor string of the core's total resistance in place of the drawn core, and simulates the other blocks' extractions.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| `inl` endpoint INL, codes 8 to 247, 20 mismatch runs per corner | at most 0.5 LSB | 0.148 LSB | ss_cold sample 12 | extracted core | met |
-| `function_tt` endpoint error at 8, 64, 128, 192, 247, whole circuit | at most 0.5 LSB | 0.028 LSB | tt | extracted core | met |
-| `function` the same at every corner | at most 0.5 LSB | 0.036 LSB | sf_cold | extracted core | met |
-| `startup` supply ramp to READY and OUT within 1 LSB | at most 2 ms | 1.165 ms | ss_cold | extracted core | met |
-| `startup_ref` supply ramp to VREF within 1/256 | at most 2 ms | 0.814 ms | sf_cold | extracted core | met |
-| `offset_cal` offset at mid code after calibration, 20 runs per corner | within 1.5 mV | 0.714 mV | ss_cold sample 7 | schematic | met |
-| `offset_raw` offset before trim | none | -2.50 to 0.75 mV | 60 runs | schematic | printed |
-| `tc_fullscale` full-scale box TC, 0 to 70 C, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 163.5 ppm/C | fs_hot, 1.62 V | extracted core | met |
-| `line_reg` full-scale line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.442 %/V | ff_hot | extracted core | met (stretch) |
-| `settle` code step 16 to 240 into 10 pF, to 0.5 LSB | at most 20 us | 8.73 us | ss_cold | extracted core | met |
-| `pm_refbuf` reference buffer phase margin, string load | at least 55 deg | 82.9 deg | ff_hot | extracted core | met |
-| `pm_outbuf` output buffer phase margin, 10 pF, codes 8, 128, 247 | at least 55 deg | 76.6 deg | fs_hot | extracted core | met |
-| `supply_current` after READY, tt | at most 20 uA | 8.52 uA | tt | extracted core | met |
-| `noise` full scale, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 257 uVrms | ss_cold | extracted core | met (stretch) |
-| `model_agree` model RMS INL less transistor RMS INL, mean of 20 runs at tt | within 0.15 LSB | 0.0008 LSB | tt | model against extracted core | met |
+| `inl` endpoint INL, codes 8 to 247, 20 mismatch runs per corner | at most 0.5 LSB | 0.123 LSB | ss_cold sample 16 | extracted | met |
+| `function_tt` endpoint error at 8, 64, 128, 192, 247, whole circuit | at most 0.5 LSB | 0.028 LSB | tt | extracted | met |
+| `function` the same at every corner | at most 0.5 LSB | 0.036 LSB | sf_cold | extracted | met |
+| `startup` supply ramp to READY and OUT within 1 LSB | at most 2 ms | 1.165 ms | ss_cold | extracted | met |
+| `startup_ref` supply ramp to VREF within 1/256 | at most 2 ms | 0.896 ms | sf_cold | extracted | met |
+| `offset_cal` offset at mid code after calibration, 20 runs per corner | within 1.5 mV | 0.795 mV | ff_hot sample 20 | extracted, two-resistor string | met |
+| `offset_raw` offset before trim | none | -1.76 to 1.14 mV | 60 runs | extracted, two-resistor string | printed |
+| `tc_fullscale` full-scale box TC, 0 to 70 C, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 163.5 ppm/C | fs_hot, 1.62 V | extracted | met |
+| `line_reg` full-scale line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.443 %/V | ff_hot | extracted | met (stretch) |
+| `settle` code step 16 to 240 into 10 pF, to 0.5 LSB | at most 20 us | 9.35 us | ss_cold | extracted | met |
+| `pm_refbuf` reference buffer phase margin, string load | at least 55 deg | 78.9 deg | ff_hot | extracted | met |
+| `pm_outbuf` output buffer phase margin, 10 pF, codes 8, 128, 247 | at least 55 deg | 75.9 deg | fs_hot | extracted | met |
+| `supply_current` after READY, tt | at most 20 uA | 8.40 uA | tt | extracted | met |
+| `noise` full scale, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 239 uVrms | ss_cold | extracted | met (stretch) |
+| `model_agree` model RMS INL less transistor RMS INL, mean of 20 runs at tt | within 0.15 LSB | 0.0013 LSB | tt | model against extracted | met |
 | `logic_bench` failures of the self-checking logic bench, 395 cases with 5,135 wakes | 0 | 0 | | RTL | met |
 | `logic_reset` unknown outputs after reset and power-down | 0 | 0 | | RTL | met |
 | `flow_violations` routing, antenna, slew, capacitance and fanout violations | 0 | 0 | | OpenROAD flow | met |
@@ -86,36 +86,44 @@ The project adds these rows, from the same run:
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
-| `inl_fs_hot` endpoint INL at fs_hot, 20 runs | at most 0.5 LSB | 0.134 LSB | fs_hot sample 12 | extracted core | met |
-| `pair_headroom` output pair VSD at code 8, 20 runs per corner | at least 5 kT/q | 7.23 kT/q | fs_hot sample 7 | extracted core | met |
-| `stair_code128` INL staircase against an operating point, code 128 | within 50 uV | 14.3 uV | ss_cold sample 14 | extracted core | met |
-| `stair_code9` the same at code 9 | within 50 uV | 6.1 uV | ss_cold sample 7 | extracted core | met |
-| `startup_mismatch` ramp to READY and OUT within 1 LSB, 3 runs at tt | at most 2 ms | 1.165 ms | tt sample 2 | extracted core | met |
-| `startup_ref_mismatch` ramp to VREF within 1/256, 3 runs at tt | at most 2 ms | 0.373 ms | tt sample 2 | extracted core | met |
-| `final_out_drift`, `final_vref_drift` change over the last 300 us of the hold | at most 100 uV | 5.2 uV | sf_cold | extracted core | met |
-| `pm_outbuf_margin` output buffer phase margin with 10 degrees over the specification | at least 65 deg | 76.6 deg | fs_hot | extracted core | met |
-| `model_ratio` transistor RMS INL over the model's expected RMS INL, mean of 20 runs at tt | 0.75 to 1.33 | 0.949 | tt | model against extracted core | met |
-| `trim_step` output buffer trim step at mid scale | 0.6 to 1.0 mV | 0.835 to 0.868 mV | ff_hot highest | schematic | met |
-| `tc_margin` full-scale box TC at 1.62, 1.8 and 1.98 V | at most 200 ppm/C | 163.5 ppm/C | fs_hot, 1.62 V | extracted core | met |
-| `line_reg_margin` full-scale line regulation | at most 0.5 %/V | 0.442 %/V | ff_hot | extracted core | met |
-| `vref_startup` supply ramp to VREF within VREF/256, reference and bias alone | at most 1.0 ms | 0.670 ms | sf_cold | schematic | met |
-| `vref_range` reference voltage | 0.45 to 0.72 V | 0.483 to 0.700 V | sf_cold, fs_hot | schematic | met |
-| `reference_current` reference supply current, no cap | at least 0.0347 nA | 0.0548 nA | sf_cold | schematic | met |
-| `pm_refbuf_margin` reference buffer phase margin with 10 degrees over the specification | at least 65 deg | 82.9 deg | ff_hot | extracted core | met |
-| `pd_current` supply current with PD high, tt | at most 50 nA | 5.98 nA | tt | extracted core | met |
-| `pd_current_corners` the same at every corner | printed | 1.84 to 462 nA | ff_hot highest | extracted core | printed |
-| `pd_out` OUT with PD high | at most 1 mV | 0.66 uV | fs_hot | extracted core | met |
-| `pd_ready_drop` PD rising to READY low, no clock edge | at most 2 us | 0.96 us | ff_hot | extracted core | met |
-| `wake` PD falling to READY high and OUT within 1 LSB | at most 2 ms | 1.029 ms | fs_hot | extracted core | met |
-| `wake_trim` change of TRIM over power-down and wake | 0 | 0 | every corner | extracted core | met |
-| `wake_codes` change of OUT at codes 8, 128, 247 over the wake | at most 0.5 LSB | 0.023 LSB | sf_cold | extracted core | met |
-| core_inl (`signoff/dac_core.toml`), the drawn core alone, VTOP 1.04 V | at most 0.5 LSB | 8.9e-4 LSB | ff_hot | extracted core | met |
+| `inl_fs_hot` endpoint INL at fs_hot, 20 runs | at most 0.5 LSB | 0.098 LSB | fs_hot sample 16 | extracted | met |
+| `pair_headroom` output pair VSD at code 8, 20 runs per corner | at least 5 kT/q | 7.18 kT/q | fs_hot sample 9 | extracted | met |
+| `stair_code128` INL staircase against an operating point, code 128 | within 50 uV | 30.7 uV | ss_cold sample 9 | extracted | met |
+| `stair_code9` the same at code 9 | within 50 uV | 11.2 uV | ss_cold sample 9 | extracted | met |
+| `startup_mismatch` ramp to READY and OUT within 1 LSB, 3 runs at tt | at most 2 ms | 1.165 ms | tt sample 2 | extracted | met |
+| `startup_ref_mismatch` ramp to VREF within 1/256, 3 runs at tt | at most 2 ms | 0.372 ms | tt sample 2 | extracted | met |
+| `final_out_drift`, `final_vref_drift` change over the last 300 us of the hold | at most 100 uV | 7.6 uV | sf_cold | extracted | met |
+| `pm_outbuf_margin` output buffer phase margin with 10 degrees over the specification | at least 65 deg | 75.9 deg | fs_hot | extracted | met |
+| `model_ratio` transistor RMS INL over the model's expected RMS INL, mean of 20 runs at tt | 0.75 to 1.33 | 0.960 | tt | model against extracted | met |
+| `trim_step` output buffer trim step at mid scale | 0.6 to 1.0 mV | 0.828 to 0.875 mV | ff_hot highest | extracted | met |
+| `tc_margin` full-scale box TC at 1.62, 1.8 and 1.98 V | at most 200 ppm/C | 163.5 ppm/C | fs_hot, 1.62 V | extracted | met |
+| `line_reg_margin` full-scale line regulation | at most 0.5 %/V | 0.443 %/V | ff_hot | extracted | met |
+| `vref_startup` supply ramp to VREF within VREF/256, reference and bias alone | at most 1.0 ms | 0.694 ms | sf_cold | extracted | met |
+| `vref_range` reference voltage | 0.45 to 0.72 V | 0.482 to 0.700 V | sf_cold, fs_hot | extracted | met |
+| `reference_current` reference supply current, no cap | at least 0.0347 nA | 0.0551 nA | sf_cold | extracted | met |
+| `pm_refbuf_margin` reference buffer phase margin with 10 degrees over the specification | at least 65 deg | 78.9 deg | ff_hot | extracted | met |
+| `pd_current` supply current with PD high, tt | at most 50 nA | 2.48 nA | tt | extracted | met |
+| `pd_current_corners` the same at every corner | at most 100 nA | 3.60 nA | fs_hot | extracted | met |
+| `pd_out` OUT with PD high | at most 1 mV | 2.65 uV | fs_hot | extracted | met |
+| `pd_ready_drop` PD rising to READY low, no clock edge | at most 2 us | 0.97 us | fs_hot | extracted | met |
+| `wake` PD falling to READY high and OUT within 1 LSB | at most 2 ms | 1.029 ms | fs_hot | extracted | met |
+| `wake_trim` change of TRIM over power-down and wake | 0 | 0 | every corner | extracted | met |
+| `wake_codes` change of OUT at codes 8, 128, 247 over the wake | at most 0.5 LSB | 0.073 LSB | sf_cold | extracted | met |
+| core_inl (`signoff/dac_core.toml`), the drawn core alone, VTOP 1.04 V | at most 0.5 LSB | 8.9e-4 LSB | ff_hot | extracted | met |
+| vref_tc (`signoff/vref_5t.toml`), VREF's box TC, the drawn reference alone, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 163.1 ppm/C | fs_hot, 1.62 V | extracted | met |
+| vref_tc_margin, vref_line_reg, vref_level (`signoff/vref_5t.toml`) | at most 200 ppm/C, 0.5 %/V, 0.45 to 0.72 V | 163.1 ppm/C, 0.441 %/V, 0.482 to 0.700 V | fs_hot, ff_hot | extracted | met |
+| sink_low, sink_high, sink_startup (`signoff/bias_gen.toml`), each sink within 250 nA +-30% | 175 to 325 nA | 206.3 to 291.7 nA | ss_cold, ff_hot | extracted | met |
+| supply_current (`signoff/bias_gen.toml`), the block and its sinks | at most 1.5 uA | 1.436 uA | ff_hot | extracted | met |
+| refbuf_pm, refbuf_pm_margin (`signoff/refbuf.toml`), phase margin with the drawn core as its load | at least 55 and 65 deg | 77.1 deg | ff_hot | extracted | met |
+| outbuf_pm, outbuf_pm_margin (`signoff/outbuf.toml`), into 10 pF, inputs at 24 mV, 0.45 V and 1.05 V | at least 55 and 65 deg | 75.0 deg | ff_hot | extracted | met |
+| trip_window (`signoff/digitizer.toml`), trip point less VDD/2 | within 0.25 V | -0.120 V | sf_cold | extracted | met |
+| trip_polarity, off_current (`signoff/digitizer.toml`) | +1, at most 10 nA | +1, 0.62 nA | fs_hot | extracted | met |
 
-The supply current after READY is 8.52 uA at tt, 6.98 uA at ss_cold, 13.6 uA at ff_hot, 17.6 uA at fs_hot and 7.02 uA at sf_cold (`system.iq_ua`). The reference itself draws 32.4 nA at tt, 0.219 nA at ss_cold, 2.85 uA at ff_hot, 6.96 uA at fs_hot and 54.8 pA at sf_cold, from its own supply source in its block bench (`vref_ramp.iref_na`, schematic).
+The supply current after READY is 8.40 uA at tt, 6.87 uA at ss_cold, 13.2 uA at ff_hot, 17.3 uA at fs_hot and 6.88 uA at sf_cold (`system.iq_ua`). The reference itself draws 32.4 nA at tt, 0.219 nA at ss_cold, 2.85 uA at ff_hot, 6.96 uA at fs_hot and 55.1 pA at sf_cold, from its own supply source in its block bench (`vref_ramp.iref_na`, extracted).
 
-The offset bench also reads the comparator's decision level (`offset.decision_mv`). After READY it holds CAL and DIG_EN high with the final TRIM and ramps a probe current into the output buffer's first stage up and down; the same current, stepped with the loop closed, gives its weight in millivolts. The decision level is the closed-loop offset at which DIG changes. Over the 20 runs at each corner (schematic) it is -0.330 to -0.264 mV at tt (mean -0.299 mV), -0.319 to -0.239 mV at ss_cold (mean -0.281 mV) and -0.353 to -0.292 mV at ff_hot (mean -0.323 mV).
-The half-step unit that CAL switches in puts it at minus half a trim step (-0.419, -0.418 and -0.434 mV from row trim_step), and the means sit 0.11 to 0.14 mV above that. Of this shift, the digitizer's trip, about 0.42 V above the mid tap at tt, over the buffer's mid-scale gain of 74 dB accounts for about 0.08 mV; the plan's budget allows 0.1 mV.
-The calibrated offsets of the same runs lie within -0.44 to 0.71 mV (ss_cold), and the step from TRIM 15 to 16 spreads as the trim DNL note in the open items says.
+The offset bench also reads the comparator's decision level (`offset.decision_mv`). After READY it holds CAL and DIG_EN high with the final TRIM and ramps a probe current into the output buffer's first stage up and down; the same current, stepped with the loop closed, gives its weight in millivolts. The decision level is the closed-loop offset at which DIG changes. Over the 20 runs at each corner it is -0.346 to -0.276 mV at tt (mean -0.311 mV), -0.342 to -0.262 mV at ss_cold (mean -0.302 mV) and -0.358 to -0.296 mV at ff_hot (mean -0.326 mV).
+The half-step unit that CAL switches in puts it at minus half a trim step (-0.419, -0.414 and -0.437 mV from row trim_step), and the means sit 0.11 mV above that. Of this shift, the digitizer's trip, about 0.42 V above the mid tap at tt, over the buffer's mid-scale gain of 74 dB accounts for about 0.08 mV; the plan's budget allows 0.1 mV.
+The calibrated offsets of the same runs lie within -0.43 to 0.80 mV (ff_hot), and the step from TRIM 15 to 16 spreads as the trim DNL note in the open items says.
 
 ![Endpoint INL against code over the 80 mismatch runs](plots/inl.png)
 
@@ -125,17 +133,17 @@ The calibrated offsets of the same runs lie within -0.44 to 0.71 mV (ss_cold), a
 
 ## Model
 
-`anistringdac/model.py` predicts the DAC from a few block figures at one corner: the unit sigma and the gradient of the string, fitted to the 255 tap voltages of the extracted core behind the real reference and buffer; the tree's own error at codes 8, 128 and 247; the output buffer's DC transfer from 5 mV to 1.15 V with its untrimmed offset and trim step; and the output noise spectrum at full scale. The model bench (`benches/model.py`) makes these runs and, in the same mismatch sample, the transistor INL of the whole DAC. The two cannot share one mismatch draw, because every netlist draws its own, so they are compared as statistics over the 20 runs at tt:
+`anistringdac/model.py` predicts the DAC from a few block figures at one corner: the unit sigma and the gradient of the string, fitted to the 255 tap voltages of the extracted core behind the real reference and buffer; the tree's own error at codes 8, 128 and 247; the output buffer's DC transfer from 5 mV to 1.15 V with its untrimmed offset and trim step; and the output noise spectrum at full scale. The model bench (`benches/system/model.py`) makes these runs and, in the same mismatch sample, the transistor INL of the whole DAC. The two cannot share one mismatch draw, because every netlist draws its own, so they are compared as statistics over the 20 runs at tt:
 
 | Figure, 20 runs at tt | Least | Mean | Greatest |
 |---|---|---|---|
-| unit sigma fitted to the taps | 0.360 % | 0.390 % | 0.419 % |
-| model's expected RMS INL (mean over 400 model strings) | 0.026 LSB | 0.038 LSB | 0.069 LSB |
-| transistor RMS INL of the same sample | 0.018 LSB | 0.038 LSB | 0.084 LSB |
-| output noise, model's integral of the spectrum | 170.8 uVrms | 178.8 uVrms | 186.6 uVrms |
-| output noise, the noise bench's own total | 170.7 uVrms | 178.7 uVrms | 186.5 uVrms |
+| unit sigma fitted to the taps | 0.356 % | 0.385 % | 0.416 % |
+| model's expected RMS INL (mean over 400 model strings) | 0.027 LSB | 0.037 LSB | 0.054 LSB |
+| transistor RMS INL of the same sample | 0.019 LSB | 0.035 LSB | 0.062 LSB |
+| output noise, model's integral of the spectrum | 174.4 uVrms | 180.2 uVrms | 184.3 uVrms |
+| output noise, the noise bench's own total | 174.3 uVrms | 180.1 uVrms | 184.2 uVrms |
 
-`make model-records` runs the block part of the bench in 20 mismatch samples at each corner and draws 1,000 model DACs per corner from the pooled figures. These are the model's figures, not transistor runs (`doc/model_records.md`). They were made on the netlists before the reference's resize and the power-down devices, and `make model-records` was not run again for this sheet:
+`make model-records` runs the block part of the bench in 20 mismatch samples at each corner and draws 1,000 model DACs per corner from the pooled figures. These are the model's figures, not transistor runs (`doc/model_records.md`). They were made on the netlists before the reference's resize, the power-down devices and the drawn blocks, and `make model-records` was not run again for this sheet:
 
 | Corner | Unit sigma | Untrimmed offset | Trim step | RMS INL, mean | Worst INL, median | Worst INL, 99.9th percentile | Calibrated offset, sigma | Calibrated offset, largest |
 |---|---|---|---|---|---|---|---|---|
@@ -144,7 +152,7 @@ The calibrated offsets of the same runs lie within -0.44 to 0.71 mV (ss_cold), a
 | ff_hot | 0.388 % | -0.82 +- 1.05 mV | 0.881 mV | 0.032 LSB | 0.060 LSB | 0.129 LSB | 0.251 mV | 0.441 mV |
 | fs_hot | 0.388 % | -0.61 +- 1.06 mV | 0.872 mV | 0.034 LSB | 0.065 LSB | 0.132 LSB | 0.259 mV | 0.436 mV |
 
-The model's calibrated offset counts the trim quantization alone, with every comparator decision taken as exact. The transistor runs of row offset_cal in the run named above, which include the comparator, reach 0.714 mV.
+The model's calibrated offset counts the trim quantization alone, with every comparator decision taken as exact. The transistor runs of row offset_cal in the run named above, which include the comparator, reach 0.795 mV.
 
 ## Start-up
 
@@ -164,8 +172,8 @@ Counted in rising clock edges after RST_N rises, KICK falls at edge 8, CAL and D
 
 | Event | tt | ss_cold | ff_hot | fs_hot | sf_cold |
 |---|---|---|---|---|---|
-| VREF within 1/256 of its final value | 0.373 ms | 0.491 ms | 0.372 ms | 0.372 ms | 0.814 ms |
-| OUT within 1 LSB of its final value | 1.112 ms | 1.114 ms | 1.110 ms | 1.110 ms | 1.113 ms |
+| VREF within 1/256 of its final value | 0.372 ms | 0.440 ms | 0.372 ms | 0.372 ms | 0.896 ms |
+| OUT within 1 LSB of its final value | 1.112 ms | 1.114 ms | 1.110 ms | 1.111 ms | 1.113 ms |
 | READY asserted | 1.165 ms | 1.165 ms | 1.165 ms | 1.165 ms | 1.165 ms |
 | final TRIM (no mismatch) | 15 | 15 | 15 | 15 | 15 |
 
@@ -181,14 +189,14 @@ In the system bench PD is high from 2.4 to 2.7 ms, after the first code sequence
 
 | Figure | tt | ss_cold | ff_hot | fs_hot | sf_cold | Bench figure |
 |---|---|---|---|---|---|---|
-| supply current with PD high | 5.98 nA | 1.84 nA | 462 nA | 200 nA | 1.86 nA | `system.ipd_na` |
-| OUT with PD high | 0.18 uV | 0.12 uV | 0.53 uV | 0.66 uV | 0.09 uV | `system.out_pd_uv` |
-| PD rising to READY low | 0.92 us | 0.89 us | 0.96 us | 0.94 us | 0.90 us | `system.t_ready_drop_us` |
+| supply current with PD high | 2.48 nA | 2.18 nA | 3.27 nA | 3.60 nA | 2.19 nA | `system.ipd_na` |
+| OUT with PD high | 1.92 uV | 1.95 uV | 2.20 uV | 2.65 uV | 1.58 uV | `system.out_pd_uv` |
+| PD rising to READY low | 0.92 us | 0.89 us | 0.96 us | 0.97 us | 0.90 us | `system.t_ready_drop_us` |
 | PD falling to READY high and OUT within 1 LSB | 1.029 ms | 1.029 ms | 1.029 ms | 1.029 ms | 1.029 ms | `system.t_wake_ms` |
 | TRIM before and after | 15, 15 | 15, 15 | 15, 15 | 15, 15 | 15, 15 | `system.trim_pre`, `system.trim` |
-| largest change of OUT at codes 8, 128, 247 over the wake | 0 LSB | 3e-5 LSB | 0 LSB | 0 LSB | 0.023 LSB | `system.wake_shift_lsb` |
+| largest change of OUT at codes 8, 128, 247 over the wake | 0 LSB | 3e-5 LSB | 0 LSB | 0 LSB | 0.073 LSB | `system.wake_shift_lsb` |
 
-The limit of 50 nA holds at tt. At the hot corners the current is the leakage of devices that are off, most of it from the code that the SoC holds on the core's pins: pd_wake at ff_hot (schematic blocks, extracted core) draws 77 nA at code 128 with TRIM 16, and two variants of it run by hand outside the configuration drew 399 nA at code 247 with TRIM 16 and 462 nA at code 247 with TRIM 15. READY falls within one tick of the co-simulated logic (1 us), and the netlist's path is one flip-flop's asynchronous set and one gate. The wake's time is set by the sequencer, because the reference is back within 0.61 ms of PD falling at sf_cold (`vref_ramp.t_vref_wake_ms`).
+The limits of 50 nA at tt and 100 nA at every corner hold with wide margin. What remains is the leakage of devices that are off. The code inverters of the core and the TRIM and CAL inverters of outbuf are at L 0.5, so the code and the trim that the SoC and cal_ctrl hold through PD no longer set the current; at L 0.15 they gave 462 nA at ff_hot and 200 nA at fs_hot (the note on power-down leakage). READY falls within one tick of the co-simulated logic (1 us), and the netlist's path is one flip-flop's asynchronous set and one gate. The wake's time is set by the sequencer, because the reference is back within 0.69 ms of PD falling at sf_cold (`vref_ramp.t_vref_wake_ms`).
 
 ## Area
 

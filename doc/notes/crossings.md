@@ -1,8 +1,8 @@
 # Block benches at the crossings of the operating ranges
 
-The corners of the sign-off (tt, ss_cold, ff_hot and the project's fs_hot and sf_cold) leave out the crossings that the specification's ranges allow.
-We ran each block's shortest bench once at eight of them, without mismatch, with `make crossings` after the reference's resize and the power-down devices. dac_core is its extraction and the other blocks are schematics.
-The corners are defined in `benches/crossings.toml`, and sf_cold is also a corner of the project's configuration.
+The corners of the sign-off (tt, ss_cold, ff_hot and the project's fs_hot and sf_cold) leave out the crossings that the specification's ranges allow. `make crossings` runs nine of them, the ninth (sf_cold_hv) added once every block was drawn.
+The first eight were run with each block's shortest bench, without mismatch, after the reference's resize and the power-down devices, when dac_core was its extraction and the other blocks were schematics; the tables below keep those figures.
+The corners are defined in `benches/system/crossings.toml`, and sf_cold is also a corner of the project's configuration.
 
 | Crossing | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -14,6 +14,7 @@ The corners are defined in `benches/crossings.toml`, and sf_cold is also a corne
 | fs_cold | fs | 1.62 V | 0 C | high |
 | sf_hot | sf | 1.98 V | 70 C | low |
 | sf_cold | sf | 1.62 V | 0 C | high |
+| sf_cold_hv | sf | 1.98 V | 0 C | high |
 
 ## Reference, power-down and reference buffer
 The run of `make crossings` (tc, linereg, vref_ramp, pd_wake, bias_dc, refbuf_dc, core_dc, outbuf_dc, digitizer_dc, loop_ref and loop_out, 104 runs with the tc supplies) took 92.6 CPU-minutes with the gm/ID tables rebuilt ahead of it, six runs at a time.
