@@ -93,7 +93,7 @@ Each line gives the failing case, its severity, the fix taken into the design, a
      - The system bench saved and summed device currents inside the reference (``@m.xdut...``), which an extracted reference would rename, so every row of the bench would stop.
      - serious
      - The system bench probes no device inside a block. The reference current comes from its own supply source in ``vref_ramp``, at every corner.
-     - The system bench as run in CI (``benches/system_tran.sp`` saves nodes and bench sources only); row reference_current.
+     - The system bench as run in CI (``benches/system/system_tran.sp`` saves nodes and bench sources only); row reference_current.
    * - DR17
      - The inl, offset and system decks hold the whole chain, so each drawn block's extraction multiplies the INL bench's cost, which is most of CI's CPU.
      - serious

@@ -36,13 +36,18 @@ def shown(folder):
 
 
 def netlist(build):
-    """How the run simulated the core: its extraction or its schematic."""
+    """How the run simulated the analog blocks: which from their extraction, which from their schematic."""
     folder = Path(build) / "netlists"
-    if (folder / "dac_core.spice").is_file() and not (folder / "dac_core.schematic.spice").is_file():
-        return "extracted core, other blocks schematic"
-    if (folder / "dac_core.schematic.spice").is_file():
+    blocks = ("vref_5t", "bias_gen", "refbuf", "dac_core", "outbuf", "digitizer")
+    extracted = [block for block in blocks if (folder / f"{block}.spice").is_file()]
+    schematic = [block for block in blocks if (folder / f"{block}.schematic.spice").is_file()]
+    if len(extracted) + len(schematic) != len(blocks):
+        raise Missing(f"{folder}: holds no netlist of {', '.join(sorted(set(blocks) - set(extracted) - set(schematic)))}")
+    if not schematic:
+        return "every block extracted"
+    if not extracted:
         return "schematic"
-    raise Missing(f"{folder}: holds no dac_core netlist, so the run's netlist cannot be named")
+    return f"{', '.join(extracted)} extracted, {', '.join(schematic)} schematic"
 
 
 def run_folder(build, bench, name):

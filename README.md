@@ -25,103 +25,134 @@ It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
 
 ## Results
 
-dac_core (the string and its tree) is drawn by `layout/dac_core.py`, and every bench simulates its Magic extraction with resistor mismatch active.
-The other blocks are schematic netlists with junction areas and estimated wire loads.
-The rows come from `.ci/run` on a clean clone of 7e0720a on 2026-12-26, in which `signoff run signoff/anistringdac.toml` and `signoff run signoff/dac_core.toml` both ended SIGNOFF PASS.
+Every analog block is drawn by its own gdstk script in `layout/` and signed off on its own Magic extraction by a configuration of kind analog in `signoff/`. Every bench of the models configuration simulates those extractions, with resistor mismatch active in the core.
+The rows come from `.ci/run` on a clean clone of 23486ea on 2026-12-26, in which `signoff run` ended SIGNOFF PASS on all seven configurations in `signoff/`.
 The datasheet (`doc/datasheet.md`) gives the same rows with the start-up and power-down timing, the area and the main curves.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and the project's fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C) and sf_cold (slow NMOS, fast PMOS, 1.62 V, 0 C, high R and C).
 The worst figure over corners, supplies and mismatch samples is given with where it occurred.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| endpoint INL, codes 8 to 247, 20 mismatch runs per corner | at most 0.5 LSB | 0.148 LSB | ss_cold sample 12 | met |
+| endpoint INL, codes 8 to 247, 20 mismatch runs per corner | at most 0.5 LSB | 0.123 LSB | ss_cold sample 16 | met |
 | whole circuit, endpoint error at 8, 64, 128, 192, 247, tt | at most 0.5 LSB | 0.028 LSB | tt | met |
 | whole circuit, endpoint error, every corner | at most 0.5 LSB | 0.036 LSB | sf_cold | met |
 | supply ramp to READY and OUT within 1 LSB | at most 2 ms | 1.165 ms | ss_cold | met |
-| supply ramp to VREF within 1/256 | at most 2 ms | 0.814 ms | sf_cold | met |
-| offset after calibration, 20 mismatch runs per corner | within 1.5 mV | 0.714 mV | ss_cold sample 7 | met |
-| offset before trim (printed beside it) | none | -2.50 to 0.75 mV | | stretch |
+| supply ramp to VREF within 1/256 | at most 2 ms | 0.896 ms | sf_cold | met |
+| offset after calibration, 20 mismatch runs per corner | within 1.5 mV | 0.795 mV | ff_hot sample 20 | met |
+| offset before trim (printed beside it) | none | -1.76 to 1.14 mV | | stretch |
 | full-scale box TC, 0 to 70 C, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 163.5 ppm/C | fs_hot, 1.62 V | met |
-| full-scale line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.442 %/V | ff_hot | met, stretch |
-| code step 16 to 240 into 10 pF, to 0.5 LSB | at most 20 us | 8.73 us | ss_cold | met |
-| reference buffer phase margin, string load | at least 55 deg | 82.9 deg | ff_hot | met |
-| output buffer phase margin, 10 pF, codes 8, 128, 247 | at least 55 deg | 76.6 deg | fs_hot | met |
-| supply current after ready, tt | at most 20 uA | 8.52 uA | tt | met |
-| full-scale output noise, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 257 uVrms | ss_cold | met, stretch |
-| model RMS INL less transistor RMS INL, mean of 20 runs at tt | within 0.15 LSB | 0.0008 LSB | tt | met |
+| full-scale line regulation, 1.62 to 1.98 V | at most 0.5 %/V | 0.443 %/V | ff_hot | met, stretch |
+| code step 16 to 240 into 10 pF, to 0.5 LSB | at most 20 us | 9.35 us | ss_cold | met |
+| reference buffer phase margin, string load | at least 55 deg | 78.9 deg | ff_hot | met |
+| output buffer phase margin, 10 pF, codes 8, 128, 247 | at least 55 deg | 75.9 deg | fs_hot | met |
+| supply current after ready, tt | at most 20 uA | 8.40 uA | tt | met |
+| full-scale output noise, 1 Hz to 100 kHz, from .noise | at most 500 uVrms | 239 uVrms | ss_cold | met, stretch |
+| model RMS INL less transistor RMS INL, mean of 20 runs at tt | within 0.15 LSB | 0.0013 LSB | tt | met |
 | failures of the self-checking logic bench (395 cases, 5,135 wakes) | 0 | 0 | RTL | met |
 | unknown outputs after reset in Icarus | 0 | 0 | RTL | met |
 | violations left by the stock OpenROAD flow | 0 | 0 | flow | met |
 | worst setup or hold slack, slow corner, 5% derate | at least 0 ns | 0.228 ns | ss, 1.60 V, 100 C | met |
 | worst setup or hold slack, fast corner, 5% derate | at least 0 ns | 0.085 ns | ff, 1.95 V, -40 C | met |
 
-The project's own rows in the same run:
+The project's own rows of the models configuration in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| endpoint INL at fs_hot, 20 mismatch runs | at most 0.5 LSB | 0.134 LSB | fs_hot sample 12 | met |
-| output buffer pair VSD at code 8, 20 runs per corner | at least 5 kT/q | 7.23 kT/q | fs_hot sample 7 | met |
-| INL staircase against an operating point at code 128 | within 50 uV | 14.3 uV | ss_cold sample 14 | met |
-| INL staircase against an operating point at code 9 | within 50 uV | 6.1 uV | ss_cold sample 7 | met |
+| endpoint INL at fs_hot, 20 mismatch runs | at most 0.5 LSB | 0.098 LSB | fs_hot sample 16 | met |
+| output buffer pair VSD at code 8, 20 runs per corner | at least 5 kT/q | 7.18 kT/q | fs_hot sample 9 | met |
+| INL staircase against an operating point at code 128 | within 50 uV | 30.7 uV | ss_cold sample 9 | met |
+| INL staircase against an operating point at code 9 | within 50 uV | 11.2 uV | ss_cold sample 9 | met |
 | supply ramp to READY and OUT within 1 LSB, 3 mismatch runs at tt | at most 2 ms | 1.165 ms | tt sample 2 | met |
-| supply ramp to VREF within 1/256, 3 mismatch runs at tt | at most 2 ms | 0.373 ms | tt sample 2 | met |
-| change of OUT and of VREF over the last 300 us before the code sequence | at most 100 uV | 5.2 uV | sf_cold | met |
-| output buffer phase margin with DR13's 10 degrees over 55 | at least 65 deg | 76.6 deg | fs_hot | met |
-| transistor RMS INL over the model's expected RMS INL, mean of 20 runs at tt | 0.75 to 1.33 | 0.949 | tt | met |
-| output buffer trim step at mid scale, no mismatch | 0.6 to 1.0 mV | 0.868 mV | ff_hot (0.835 mV at least) | met |
+| supply ramp to VREF within 1/256, 3 mismatch runs at tt | at most 2 ms | 0.372 ms | tt sample 2 | met |
+| change of OUT and of VREF over the last 300 us before the code sequence | at most 100 uV | 7.6 uV | sf_cold | met |
+| output buffer phase margin with DR13's 10 degrees over 55 | at least 65 deg | 75.9 deg | fs_hot | met |
+| transistor RMS INL over the model's expected RMS INL, mean of 20 runs at tt | 0.75 to 1.33 | 0.960 | tt | met |
+| output buffer trim step at mid scale, no mismatch | 0.6 to 1.0 mV | 0.875 mV | ff_hot (0.828 mV at least) | met |
 | full-scale box TC with 20% margin (DR14), at 1.62, 1.8 and 1.98 V | at most 200 ppm/C | 163.5 ppm/C | fs_hot, 1.62 V | met |
-| full-scale line regulation held as a gate (DR14) | at most 0.5 %/V | 0.442 %/V | ff_hot | met |
-| supply ramp to VREF within VREF/256, reference and bias alone (DR15) | at most 1.0 ms | 0.670 ms | sf_cold | met |
-| reference voltage | 0.45 to 0.72 V | 0.483 to 0.700 V | sf_cold, fs_hot | met |
-| reference current, no cap, not below its 34.7 pA at sf_cold before the resize | at least 0.0347 nA | 0.0548 nA | sf_cold | met |
-| reference buffer phase margin with 10 degrees over 55 (DR20) | at least 65 deg | 82.9 deg | ff_hot | met |
-| supply current with PD high, tt | at most 50 nA | 5.98 nA | tt | met |
-| supply current with PD high, every corner | printed | 1.84 to 462 nA | ff_hot highest | printed |
-| OUT with PD high | at most 1 mV | 0.66 uV | fs_hot | met |
-| PD rising to READY low, without a clock edge | at most 2 us | 0.96 us | ff_hot | met |
+| full-scale line regulation held as a gate (DR14) | at most 0.5 %/V | 0.443 %/V | ff_hot | met |
+| supply ramp to VREF within VREF/256, reference and bias alone (DR15) | at most 1.0 ms | 0.694 ms | sf_cold | met |
+| reference voltage | 0.45 to 0.72 V | 0.482 to 0.700 V | sf_cold, fs_hot | met |
+| reference current, no cap, not below its 34.7 pA at sf_cold before the resize | at least 0.0347 nA | 0.0551 nA | sf_cold | met |
+| reference buffer phase margin with 10 degrees over 55 (DR20) | at least 65 deg | 78.9 deg | ff_hot | met |
+| supply current with PD high, tt | at most 50 nA | 2.48 nA | tt | met |
+| supply current with PD high, every corner | at most 100 nA | 3.60 nA | fs_hot | met |
+| OUT with PD high | at most 1 mV | 2.65 uV | fs_hot | met |
+| PD rising to READY low, without a clock edge | at most 2 us | 0.97 us | fs_hot | met |
 | PD falling to READY high and OUT within 1 LSB | at most 2 ms | 1.029 ms | fs_hot | met |
 | change of TRIM over power-down and wake | 0 | 0 | every corner | met |
-| change of OUT at codes 8, 128, 247 over the wake | at most 0.5 LSB | 0.023 LSB | sf_cold | met |
-| core_inl of `signoff/dac_core.toml`, the drawn core alone, VTOP 1.04 V | at most 0.5 LSB | 8.9e-4 LSB | ff_hot | met |
+| change of OUT at codes 8, 128, 247 over the wake | at most 0.5 LSB | 0.073 LSB | sf_cold | met |
+
+Each drawn block's own configuration, in the same run, at tt, ss_cold and ff_hot and, where named, the project's fs_hot and sf_cold:
+
+| Configuration | Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| `vref_5t.toml` | vref_tc: box TC of VREF, the drawn reference alone, at 1.62, 1.8 and 1.98 V | at most 250 ppm/C | 163.1 ppm/C | fs_hot, 1.62 V | met |
+| `vref_5t.toml` | vref_tc_margin: the same with 20% margin (DR14) | at most 200 ppm/C | 163.1 ppm/C | fs_hot, 1.62 V | met |
+| `vref_5t.toml` | vref_line_reg: line regulation of VREF | at most 0.5 %/V | 0.441 %/V | ff_hot | met |
+| `vref_5t.toml` | vref_level: VREF | 0.45 to 0.72 V | 0.482 to 0.700 V | sf_cold, fs_hot | met |
+| `bias_gen.toml` | sink_low, sink_high: each sink within 250 nA +-30% | 175 to 325 nA | 206.3 to 291.7 nA | ss_cold, ff_hot | met |
+| `bias_gen.toml` | sink_startup: smallest sink 200 us after the supply ramp | at least 175 nA | 206.3 nA | ss_cold | met |
+| `bias_gen.toml` | supply_current: the block and its sinks | at most 1.5 uA | 1.436 uA | ff_hot | met |
+| `refbuf.toml` | refbuf_pm: phase margin with the drawn core as its load | at least 55 deg | 77.1 deg | ff_hot | met |
+| `refbuf.toml` | refbuf_pm_margin: the same with DR20's 10 degrees over 55 | at least 65 deg | 77.1 deg | ff_hot | met |
+| `dac_core.toml` | core_inl: the drawn core alone, VTOP 1.04 V | at most 0.5 LSB | 8.9e-4 LSB | ff_hot | met |
+| `outbuf.toml` | outbuf_pm: phase margin into 10 pF, inputs at 24 mV, 0.45 V and 1.05 V | at least 55 deg | 75.0 deg | ff_hot | met |
+| `outbuf.toml` | outbuf_pm_margin: the same with DR13's 10 degrees over 55 | at least 65 deg | 75.0 deg | ff_hot | met |
+| `digitizer.toml` | trip_window: trip point less VDD/2 | within 0.25 V | -0.120 V | sf_cold | met |
+| `digitizer.toml` | trip_polarity, off_current: DIG rises with IN, current with EN low | +1, at most 10 nA | +1, 0.62 nA | fs_hot | met |
+
+Every block's configuration also passed DRC in KLayout's and Magic's decks, LVS and extraction:
+
+| Block | Area from lvs | Extracted wiring | Estimated wire loads it replaced |
+|---|---|---|---|
+| vref_5t | 1,467 um2 | 148 fF | 11 fF |
+| bias_gen | 4,305 um2 | 205 fF | 12 fF |
+| refbuf | 5,074 um2 | 437 fF | 19 fF |
+| dac_core | 69,241 um2 | 6,726 fF | drawn before |
+| outbuf | 34,830 um2 | 2,656 fF | 21 fF |
+| digitizer | 771 um2 | 79 fF | 6 fF |
 
 Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot | fs_hot | sf_cold | Bench figure |
 |---|---|---|---|---|---|---|
-| VREF | 0.577 V | 0.496 V | 0.678 V | 0.700 V | 0.483 V | `system.vref_final_v` |
-| VTOP (full span) | 0.899 V | 0.773 V | 1.056 V | 1.090 V | 0.753 V | `system.vtop_final_v` |
-| reference current | 32.4 nA | 0.219 nA | 2.85 uA | 6.96 uA | 54.8 pA | `vref_ramp.iref_na` |
-| reference current with PD high | 2.07 pA | 1.68 pA | 3.40 pA | 3.57 pA | 1.68 pA | `vref_ramp.iref_pd_pa` |
-| supply current after ready | 8.52 uA | 6.98 uA | 13.6 uA | 17.6 uA | 7.02 uA | `system.iq_ua` |
-| supply current with PD high | 5.98 nA | 1.84 nA | 462 nA | 200 nA | 1.86 nA | `system.ipd_na` |
+| VREF | 0.577 V | 0.496 V | 0.678 V | 0.700 V | 0.482 V | `system.vref_final_v` |
+| VTOP (full span) | 0.899 V | 0.772 V | 1.056 V | 1.090 V | 0.751 V | `system.vtop_final_v` |
+| reference current | 32.4 nA | 0.219 nA | 2.85 uA | 6.96 uA | 55.1 pA | `vref_ramp.iref_na` |
+| reference current with PD high | 2.05 pA | 1.73 pA | 3.42 pA | 3.55 pA | 1.70 pA | `vref_ramp.iref_pd_pa` |
+| supply current after ready | 8.40 uA | 6.87 uA | 13.2 uA | 17.3 uA | 6.88 uA | `system.iq_ua` |
+| supply current with PD high | 2.48 nA | 2.18 nA | 3.27 nA | 3.60 nA | 2.19 nA | `system.ipd_na` |
 | PD falling to READY high and OUT within 1 LSB | 1.029 ms | 1.029 ms | 1.029 ms | 1.029 ms | 1.029 ms | `system.t_wake_ms` |
 | final TRIM, nominal netlist, before and after the wake | 15, 15 | 15, 15 | 15, 15 | 15, 15 | 15, 15 | `system.trim_pre`, `system.trim` |
-| minimum supply, line regulation within 0.5 %/V | 1.22 V | 1.24 V | 1.40 V | 1.46 V | 1.34 V | `linereg.vdd_min_v` |
-| loop gain at code 8, sample 1 | 98 | 88 | 97 | 74 | not run | `inl.loop_gain_8` |
-| comparator decision level as a closed-loop offset, 20 mismatch runs | -0.330 to -0.264 mV | -0.319 to -0.239 mV | -0.353 to -0.292 mV | not run | not run | `offset.decision_mv` |
+| minimum supply, line regulation within 0.5 %/V | 1.22 V | 1.24 V | 1.40 V | 1.46 V | 1.30 V | `linereg.vdd_min_v` |
+| loop gain at code 8, sample 1 | 88 | 79 | 89 | 67 | not run | `inl.loop_gain_8` |
+| comparator decision level as a closed-loop offset, 20 mismatch runs | -0.346 to -0.276 mV | -0.342 to -0.262 mV | -0.358 to -0.296 mV | not run | not run | `offset.decision_mv` |
 
-The drawn core is 193.0 um by 358.8 um, 69,241 um2 (`dac_core.area_um2` from lvs), with 6.7 pF of extracted wiring capacitance (`doc/notes/dac_core-layout.md`).
-The resized reference gives 0.577 V at tt, and refbuf's divider (14 units, tapped 9 up) sets the span to 0.899 V from it.
-The span follows VREF over process, from 0.753 V at sf_cold to 1.090 V at fs_hot.
-The supply current with PD high is leakage of devices that are off. At the hot corners most of it depends on the code held on the core's pins (the datasheet's power-down section gives the split).
-The notes in `doc/notes/` give the block-level figures, each with the bench that made it, and `doc/notes/crossings.md` the runs at the crossings of the operating ranges.
+The resized reference gives 0.577 V at tt, and refbuf's divider (14 units of four segments, tapped 9 units up) sets the span to 0.899 V from it.
+The span follows VREF over process, from 0.751 V at sf_cold to 1.090 V at fs_hot.
+The supply current with PD high is leakage of devices that are off, now within 3.6 nA at every corner, since the code and trim inverters are at L 0.5.
+The notes in `doc/notes/` give the block-level figures and each block's layout, each with the bench or run that made it, and `doc/notes/crossings.md` the runs at the crossings of the operating ranges.
 
 ### CPU
 
-That run of `.ci/run` took 51.2 minutes on 8 cores and 346 CPU-minutes (time's user figure).
-The 80 INL samples took 112 to 153 s each on the extracted core with all 8 cores busy (mean 134 s), and the 20 runs of the model bench 143 to 194 s each. The 8 whole-circuit runs, now with power-down, the wake and more codes, took 263 to 357 s each, the 60 offset runs 7 to 10 s each, and the 5 planted faults 137 s (run times from the times of each run's deck and log files).
-The first clean-clone run of 44bf54c, which differed only in the pd_out row's unit check, took 49.6 minutes and 337 CPU-minutes with the same figure in every other row.
+That run of `.ci/run` took 78.2 minutes on 8 cores and 587 CPU-minutes (time's user figure), over the project's 75 minutes on 8 cores.
+The 80 INL samples took 173 to 325 s each with all 8 cores busy (mean 227 s), the 20 runs of the model bench 270 to 348 s, the 8 whole-circuit runs 455 to 537 s, and the five planted faults of the models configuration 174 s. The drawn blocks' configurations ran beside it, the core's rows in 12 minutes and refbuf's in 7 (run times from the times of each run's deck and log files, and from signoff's report).
+The first clean-clone run with every block drawn (478a74e), before the block configurations ran beside the models configuration, took 84.8 minutes and 576 CPU-minutes with the same figure in every row.
 
-The sf_cold corner and the power-down devices changed the cost as follows.
+Each layout key brings its block's extraction into every bench of the models configuration. An INL sample at tt after each key (DR17), from `signoff sim signoff/anistringdac.toml inl --corner tt --samples 2 -j 2` on a clean copy of each commit, each sample's deck then run again by hand under `/usr/bin/time` with ngspice's `rusage` for the iteration count:
 
-| Measure | Before (d4df238) | After | How |
+| Models configuration | Commit | CPU, two samples | Newton iterations |
 |---|---|---|---|
-| INL sample at tt | 132 CPU-s | 130 CPU-s | `signoff sim signoff/anistringdac.toml inl --corner tt --samples 2 -j 2` under `/usr/bin/time`, both commits at once on this machine with two other simulations running; user time over two samples |
-| whole `.ci/run`, clean clone, empty HOME | 49.3 min, 327 CPU-min | 51.2 min, 346 CPU-min | `/usr/bin/time -v bash .ci/run`; before, as the design review records it |
+| the core drawn, the code inverters at L 0.5 | 9049bab | 129, 124 s | 19,729, 19,674 |
+| and bias_gen | b8afb6d | 119, 126 s | 19,667, 19,647 |
+| and the digitizer | 8c606e8 | 131, 134 s | 19,667, 19,647 |
+| and outbuf | d566a4d | 176, 171 s | 19,519, 19,797 |
+| and vref_5t | 08d050c | 155, 158 s | 19,692, 19,639 |
+| and refbuf | dbc3615 | 197, 195 s | 19,828, 19,529 |
 
-The power-down devices sit off in the INL bench and add few nodes, so its sample costs the same within this measurement. The whole CI grew by about 19 CPU-minutes: the whole-circuit run is 1.7 times longer for the power-down, the wake and the codes after it, and sf_cold adds nine uncornered rows' runs.
-This is still over the project's budgets of 30 minutes on 8 cores, 180 CPU-minutes and 40 CPU-seconds an INL sample, and a 2-core machine would need about 173 minutes, over CI's 120.
-The pending list carries the miss, and `doc/notes/inl-bench-dc-convergence.md` the attempts made on the INL bench so far.
+Each line ran beside other simulations on this machine, so the CPU scatters by tens of percent between lines: the vref_5t and refbuf lines, run again side by side, gave 179 and 184 s and 183 and 179 s. Run side by side, the first line's samples took 150 and 155 s and the last line's 188 and 177 s. The iterations stay within 2%, so the extractions cost about 19% more a sample by their devices alone, outbuf's fingers most (334 devices against the schematic's 65 lines, 310 once its output device took half the fingers).
+The budgets of 30 minutes on 8 cores, 180 CPU-minutes and 40 CPU-seconds an INL sample stay missed, and a 2-core machine would need about 300 minutes, over CI's 120.
+The pending list carries the misses, and `doc/notes/inl-bench-dc-convergence.md` the attempts made on the INL bench and on CI's time.
 
 ## Planted faults
 

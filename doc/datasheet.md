@@ -12,7 +12,7 @@ One LSB is VTOP / 256 and full scale (code 255) is 255 LSB. VTOP is not trimmed.
 | fs_hot | 0.700 V | 1.090 V | 4.26 mV |
 | sf_cold | 0.482 V | 0.751 V | 2.94 mV |
 
-Every figure in this sheet comes from the clean-clone CI run of RUN on 2026-12-26 (`signoff run` on every configuration in `signoff/`, each of which ended SIGNOFF PASS), unless it says otherwise. In that run every analog block is its Magic extraction, with resistor mismatch active, and "extracted" in the tables below means exactly that. The model's figures are marked as the model's.
+Every figure in this sheet comes from the clean-clone CI run of 23486ea on 2026-12-26 (`signoff run` on every configuration in `signoff/`, each of which ended SIGNOFF PASS), unless it says otherwise. In that run every analog block is its Magic extraction, with resistor mismatch active, and "extracted" in the tables below means exactly that. The model's figures are marked as the model's.
 
 ## Pins
 
@@ -216,4 +216,4 @@ cal_ctrl after the stock OpenROAD flow is 166 cells in 1,914 um2 of design area 
 
 ## Plots
 
-`doc/plots.py` writes the PNGs in `doc/plots/` from the run folders of a signoff build, and each plot names its bench, corner, netlist and run. These were made from the run named above with `python3 doc/plots.py CI_BUILD --label "clean-clone CI run of 7e0720a"`, where CI_BUILD is that run's `build/signoff/anistringdac`. After a local `signoff run`, `make plots` redraws them from `build/signoff/anistringdac`.
+`doc/plots.py` writes the PNGs in `doc/plots/` from the run folders of a signoff build, and each plot names its bench, corner, netlist and run. These were made from the run named above with `python3 doc/plots.py CI_BUILD --label "clean-clone CI run of 23486ea"`, where CI_BUILD is that run's `build/signoff/anistringdac`. After a local `signoff run`, `make plots` redraws them from `build/signoff/anistringdac`.

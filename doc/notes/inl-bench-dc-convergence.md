@@ -95,3 +95,20 @@ The first operating point failed through every gmin and source step and fell bac
 The same circuit with its code pins on plain voltage sources converged in 4.5 CPU s, so the behavioural sources on the code pins were the cause, and a DC method stays out of reach in this deck.
 
 The bench is unchanged. With the model's 20 transistor INL runs added, 100 INL samples of about 140 CPU s each are now most of the CI's CPU.
+
+## Every block drawn
+With the five other blocks drawn, every bench simulates their extractions too. outbuf's extraction lists every finger as its own device, 334 MOSFETs against the schematic's 65 lines, and refbuf's divider is 56 resistor segments. The INL sample keeps its Newton iterations (19,500 to 19,800 at tt) but each costs more.
+
+| INL sample at tt, two samples run side by side on one machine | CPU (s) | Iterations |
+|---|---|---|
+| only the core drawn (9049bab) | 150, 155 | 19,729, 19,674 |
+| every block drawn (dbc3615) | 188, 177 | 19,828, 19,529 |
+
+In the first clean-clone CI run with every block drawn (478a74e), an INL sample took 172 to 232 s with all 8 cores busy, the model bench's runs 283 to 344 s, and the whole `.ci/run` 84.8 minutes and 576 CPU-minutes, over the project's 75 minutes on 8 cores. We tried three changes that leave every bench and every row as they are:
+- outbuf's output device in 24 fingers of W 18 rather than 48 of W 9, 24 fewer devices. Its INL samples read 149 and 179 s against 158 and 178 s with 48 fingers in the same pair of runs, no change that the shared machine could show. outbuf's mirror keeps its W 2 fingers, because wider ones raise the diode's VSG and with it the trim units' current (trim step 1.15 mV at W 4, against the row's 1.0 mV).
+- The six drawn blocks' configurations run beside the models configuration in `make ci`, one simulation each, since the models configuration's last long runs leave cores idle.
+- The whole-circuit samples (rows startup_mismatch and startup_ref_mismatch, 8 to 10 minutes each) come first among the project's rows, because signoff starts runs in the order of the rows and they were the last to start.
+
+The second clean-clone run (23486ea) took 78.2 minutes and 587 CPU-minutes, with every row's figure the same as in the first, still over 75 minutes, because the CPU alone fills 8 cores for 73 minutes. The pending list carries the miss.
+
+One lead was found and not yet taken. Every point of the DC sweeps in tc and linereg fails its first Newton iterations and falls into ngspice's dynamic gmin stepping. With `itl2=12` in place of the default 50 it gives up sooner: tc at fs_hot, 1.62 V took 39.5 CPU s against 45.6 s, and linereg at ff_hot 124 s against 146 s, with every swept voltage the same within 1 nV (runs by hand of the decks that the second run wrote). That is about 7 CPU-minutes of CI's 587, too little on its own.

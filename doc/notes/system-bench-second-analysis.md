@@ -14,7 +14,7 @@ That deck's netlist differs from the transient's, so under mismatch one seed dra
 At ss, 1.98 V, 0 C, mismatch sample 2, the transient was flat from 1.5 ms at VREF 0.49884 V and OUT 0.74082 V, while the second deck gave 0.49636 V and 0.72817 V (3.6 LSB), and t_vref_ms and t_ready_ms read 2.2 ms, not settled, in 2 of 3 samples at every crossing.
 
 ## Fix
-`benches/system.py` runs `system_tran.sp` alone.
+`benches/system/system.py` runs `system_tran.sp` alone.
 The deck averages VREF, OUT, VTOP and the reference current over the last 20 us of the code-240 hold (2.18 to 2.2 ms), and the same averages of VREF and OUT over 1.88 to 1.9 ms.
 The difference of each pair is printed as its drift over the last 300 us of the hold:
 
