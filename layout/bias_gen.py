@@ -202,9 +202,7 @@ def capacitor(draw, channel, rail_left):
     draw.box(MET3, MIM_X - 0.14, channel.y("sx") - 0.25, MIM_X + MIM_SIZE + 0.14, MIM_Y)
     stack = MIM_X + MIM_SIZE / 2, sum(VDD_RAIL) / 2
     draw.box(MET1, rail_left, VDD_RAIL[0], MIM_X + MIM_SIZE + 0.5, VDD_RAIL[1])
-    draw.via1(*stack)
-    draw.via2(*stack)
-    draw.via3(*stack)
+    draw.stack(*stack)
     draw.box(MET4, stack[0] - 0.3, MIM_Y + MIM_SIZE - 0.6, stack[0] + 0.3, stack[1] + 0.25)
     draw.label(MET1, "VDD", rail_left + 0.5, stack[1])
     return MIM_X + MIM_SIZE + 0.14

@@ -289,9 +289,7 @@ def supplies(draw, left, starts, finishes):
     draw.box(MET4, SUPPLY_X - 0.5, vss_y - 0.5, SUPPLY_X + 0.5, y + 0.5)
     draw.box(MET4, SUPPLY_X - 0.5, vss_y - 0.5, left[1] - 0.7, vss_y + 0.5)
     for stack_x in (UNITS * UNIT_PITCH_X / 2, left[1] - 1.2):
-        draw.via1(stack_x, vss_y)
-        draw.via2(stack_x, vss_y)
-        draw.via3(stack_x, vss_y)
+        draw.stack(stack_x, vss_y)
     draw.label(MET4, "VSS", SUPPLY_X, vss_y)
 
     # VTOP at the string's top end

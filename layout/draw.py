@@ -96,6 +96,12 @@ class Drawing:
         self.box(MET3, x - 0.3, y - 0.25, x + 0.3, y + 0.25)
         self.box(MET4, x - 0.3, y - 0.25, x + 0.3, y + 0.25)
 
+    def stack(self, x, y):
+        """met1 up to met4 at one point."""
+        self.via1(x, y)
+        self.via2(x, y)
+        self.via3(x, y)
+
     def strap_contact(self, x, y):
         """A poly line up to its met3 strap, no wider than the line's own met3."""
         self.poly_contact(x, y)

@@ -169,13 +169,6 @@ def channel(draw, pins, first, direction, trunk_x, trunk_y):
         draw.via1(x, y)
 
 
-def stack(draw, x, y):
-    """met1 up to met4."""
-    draw.via1(x, y)
-    draw.via2(x, y)
-    draw.via3(x, y)
-
-
 # FLOORPLAN
 def rows(draw, log, ys):
     """Rows bottom to top: the second stage and load, the switches, the small p devices and bias,
@@ -395,10 +388,10 @@ def build(log=None):
         draw.box(MET1, here, y - 0.99, heads[index + 1][0][0], y + 0.99)
     draw.resistor_area(left, base - 2.08, left + (RZ_UNITS - 1) * RZ_PITCH + XRZ_WIDTH, base + unit + 2.08)
     (ccb_x, ccb_y), _ = heads[-1]
-    stack(draw, ccb_x, ccb_y)
+    draw.stack(ccb_x, ccb_y)
     draw.box(MET4, ccb_x - 0.3, cap_y + XCC_SIDE - 1.0, ccb_x + 0.3, ccb_y + 0.25)
     (rz_x, rz_y), _ = heads[0]
-    stack(draw, rz_x, rz_y)
+    draw.stack(rz_x, rz_y)
     over = base + unit + 2.08 + 1.0
     draw.box(MET4, rz_x - 0.3, rz_y - 0.25, rz_x + 0.3, over + 0.25)
     draw.box(MET4, rz_x - 0.3, over - 0.25, trunk_x["rz"] + 0.3, over + 0.25)
