@@ -26,7 +26,7 @@ tables:
 	$(PYTHON) -m anistringdac.tables
 	git diff --stat --exit-code -- anistringdac/tables
 
-test:
+test: layout
 	$(PYTHON) -m unittest discover -s tests -t .
 
 # Everything that CI runs: every configuration in signoff/, then the open items.

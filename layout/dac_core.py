@@ -155,8 +155,9 @@ def column(draw, x, level):
     draw.box(NSDM, x + 5.625, GATE_Y - 0.925, x + 6.375, Y_TOP + 0.125)
     draw.box(NSDM, x + 0.93, Y_BOTTOM, x + 2.75, Y_TOP)
     draw.box(PSDM, x + 3.275, Y_BOTTOM, x + 5.095, Y_TOP)
-    draw.box(LVTN, x + 1.165, Y_BOTTOM, x + 2.515, Y_TOP)
-    draw.box(LVTN, x + 3.685, Y_BOTTOM, x + 4.685, Y_TOP)
+    # LVTN over each strip's gates, 0.18 beyond their outer edges (the kit's rule lvtn.4b)
+    for gates in (N_GATES, P_GATES):
+        draw.box(LVTN, x + gates[0] - 0.175 - 0.18, Y_BOTTOM, x + gates[-1] + 0.175 + 0.18, Y_TOP)
     tap_y = GATE_Y - 0.6
     while tap_y < Y_TOP - 0.3:
         draw.box(LICON, x + 0.165, tap_y, x + 0.335, tap_y + 0.17)

@@ -167,6 +167,7 @@ The pending list carries the misses, and `doc/notes/inl-bench-dc-convergence.md`
 | `tests/faults/cal_ctrl_search_sense.patch` | the trim search keeps a bit on the wrong level of DIG | row logic_bench |
 | `tests/faults/cal_ctrl_wake_search.patch` | PD clears the trim search's registers with the sequencer, so every wake runs a new search | row logic_bench |
 | `tests/faults/dac_core_tap_strap_neighbour.patch` | the strap of each string row's first tap lands on the row's second unit | lvs of `signoff/dac_core.toml` |
+| `tests/faults/dac_core_lvtn_gate_enclosure.patch` | the LVTN over the p strip of each tree column typed 0.005 um beyond its gates' outer edges, where the kit's rule lvtn.4b asks 0.18 um, in the layout script | `tests/test_kit_rules.py`, from `signoff/dac_core.toml` |
 
 ## Use
 
@@ -182,6 +183,8 @@ Run the tests, which is what `.ci/run` calls after installing what it needs:
     make ci
 
 `make ci` draws the six blocks, rebuilds the generated views and checks that they equal the committed ones, runs the Python tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+signoff's KLayout DRC reads the kit's `sky130A_mr.drc`, which has no rule lvtn.4b (LVTN enclosing each gate by 0.18 um). `tests/test_kit_rules.py` runs that rule from the kit's `sky130A.lydrc`, in a copy made at run time with its front-end rules on, its back-end and grid rules off and one thread, on each drawn block, and fails on any of its markers; it reads no other rule of that deck. It takes about 30 s on six cores and 50 CPU-seconds (local run, all six blocks clean).
 
 Run each block's shortest bench at the nine crossings of the operating ranges, outside CI (`doc/notes/crossings.md` holds the last figures):
 
@@ -206,5 +209,5 @@ Redraw the datasheet's plots from the last `signoff run` (`build/signoff/anistri
 | `benches/` | a folder of each block's own benches (`vref_5t/`, `bias_gen/`, `refbuf/`, `dac_core/`, `outbuf/`, `digitizer/`), `system/` with the whole-circuit decks, their includes and the command benches of the system (`system.py`) and of the model (`model.py`) with the configurations for the crossings and the model's records, and `logic/` with the logic testbenches and their runner (`logic.py`) |
 | `anistringdac/` | device tables (`tables.py` writes `tables/*.csv` from ngspice sweeps), the measurements (`measure.py`), the Python model (`model.py`) and the command benches' common steps (`bench.py`) |
 | `signoff/` | the configurations (`anistringdac.toml` of kind models, and one of kind analog for each drawn block: `vref_5t.toml`, `bias_gen.toml`, `refbuf.toml`, `dac_core.toml`, `outbuf.toml`, `digitizer.toml`), the copies of the locked limits, and the pending list |
-| `tests/` | Python tests (the measurements, the model, and the matching of the drawn blocks by named partner sets), with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | Python tests (the measurements, the model, the matching of the drawn blocks by named partner sets, and the kit's rule lvtn.4b on every drawn block), with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet (`datasheet.md`) with its plots (`plots/`, drawn by `plots.py`), the model's records, the design review (`design_review.rst`), the notes on design failures, on each block's layout and on the crossing runs (`notes/`) |

@@ -25,6 +25,7 @@ The gradient and wire figures below are calculated from the drawn unit positions
 - The gates of a column are four poly lines that run its full height, one for each of CODE and its complement on each strip. Each line has a met3 strap above it, contacted between the string rows.
 - The complement inverter of a bit sits at the foot of its column, two fingers a side at L 0.5 (W 3 and 6), drawn with the shared `layout/draw.py` helpers. At L 0.15 their off PMOS leaked about 50 nA each at ff_hot with PD high and the code bit high. Into 0.45 pF their edges are 1.2 ns falling and 3.0 ns rising, against 1.7 and 2.7 ns at L 0.15 (a transient of the two inverters alone at tt).
 - Every column has a p-tap stripe beside its NMOS and an n-tap stripe in its n-well, over its full height.
+- LVTN covers each strip of a column over its full height, from 0.18 um left of its first gate to 0.18 um right of its last (the kit's rule lvtn.4b; `tests/test_kit_rules.py` holds it).
 
 ## Ports
 
