@@ -27,6 +27,7 @@ It uses SKY130 1.8 V devices only, from 1.62 to 1.98 V and 0 to 70 C.
 
 Every analog block is drawn by its own gdstk script in `layout/` and signed off on its own Magic extraction by a configuration of kind analog in `signoff/`. Every bench of the models configuration simulates those extractions, with resistor mismatch active in the core.
 The rows come from `.ci/run` on a clean clone of 23486ea on 2026-12-26, in which `signoff run` ended SIGNOFF PASS on all seven configurations in `signoff/`.
+A clean clone of d341f6e, whose core layout widens the tree's LVTN only and extracts to the same netlist, ran `.ci/run` green again on 2026-12-27, with SIGNOFF PASS on all seven configurations and every row's figure the same.
 The datasheet (`doc/datasheet.md`) gives the same rows with the start-up and power-down timing, the area and the main curves.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and the project's fs_hot (fast NMOS, slow PMOS, 1.98 V, 70 C, low R and C) and sf_cold (slow NMOS, fast PMOS, 1.62 V, 0 C, high R and C).
 The worst figure over corners, supplies and mismatch samples is given with where it occurred.
@@ -135,8 +136,10 @@ The notes in `doc/notes/` give the block-level figures and each block's layout, 
 
 ### CPU
 
-That run of `.ci/run` took 78.2 minutes on 8 cores and 587 CPU-minutes (time's user figure), over the project's 75 minutes on 8 cores.
-The 80 INL samples took 173 to 325 s each with all 8 cores busy (mean 227 s), the 20 runs of the model bench 270 to 348 s, the 8 whole-circuit runs 455 to 537 s, and the five planted faults of the models configuration 174 s. The drawn blocks' configurations ran beside it, the core's rows in 12 minutes and refbuf's in 7 (run times from the times of each run's deck and log files, and from signoff's report).
+The last clean-clone run of `.ci/run`, of d341f6e on 2026-12-27, took 99.8 minutes on 8 cores and 748 CPU-minutes (time's user figure), over the project's 75 minutes on 8 cores and within CI's 120.
+Its 80 INL samples took 228 to 359 s each (mean 273 s), the 20 runs of the model bench 393 to 467 s and the 8 whole-circuit runs 562 to 687 s. The simulated netlists were those of 23486ea, and the machine was slower that day: two INL samples at tt took 523 CPU-s on a clean copy of 899971b and 522 CPU-s on one of d341f6e, run side by side (`signoff sim signoff/anistringdac.toml inl --corner tt --samples 2 -j 2` under `/usr/bin/time`, with the same loop gain at code 8), about 261 s a sample against the 177 to 188 s of the day before in the table below.
+The run of 23486ea on 2026-12-26 took 78.2 minutes on 8 cores and 587 CPU-minutes.
+In that run the 80 INL samples took 173 to 325 s each with all 8 cores busy (mean 227 s), the 20 runs of the model bench 270 to 348 s, the 8 whole-circuit runs 455 to 537 s, and the five planted faults of the models configuration 174 s. The drawn blocks' configurations ran beside it, the core's rows in 12 minutes and refbuf's in 7 (run times from the times of each run's deck and log files, and from signoff's report).
 The first clean-clone run with every block drawn (478a74e), before the block configurations ran beside the models configuration, took 84.8 minutes and 576 CPU-minutes with the same figure in every row.
 
 Each layout key brings its block's extraction into every bench of the models configuration. An INL sample at tt after each key (DR17), from `signoff sim signoff/anistringdac.toml inl --corner tt --samples 2 -j 2` on a clean copy of each commit, each sample's deck then run again by hand under `/usr/bin/time` with ngspice's `rusage` for the iteration count:
