@@ -47,13 +47,14 @@ def markers(report, rule):
 class KitRules(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
+        layouts = {block: ROOT / "build" / "gds" / f"{block}.gds" for block in BLOCKS}
+        missing = [str(gds) for gds in layouts.values() if not gds.is_file()]
+        if missing:
+            raise RuntimeError(f"missing {', '.join(missing)}: run `make layout` first")
         cls.folder = tempfile.TemporaryDirectory()
         deck = deck_copy(cls.folder.name)
         cls.reports, runs = {}, {}
-        for block in BLOCKS:
-            gds = ROOT / "build" / "gds" / f"{block}.gds"
-            if not gds.is_file():
-                raise RuntimeError(f"{gds} is missing: run `make layout` first")
+        for block, gds in layouts.items():
             cls.reports[block] = Path(cls.folder.name) / f"{block}.lyrdb"
             runs[block] = subprocess.Popen(
                 ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={cls.reports[block]}"],
